@@ -1,0 +1,75 @@
+# hibernal-sieve build and checks
+
+SHELL := bash
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := sieve_tg sieve_amp sieve_trim sieve_bias sieve_clk sieve_ref sieve_latch
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/sieve.toml
+CORNER ?= tt
+
+.PHONY: all build netlists rtl test pytest rtl-test signoff pending amp-headroom amp-gain startup clk latch ref \
+	logic-cosim slow-ramp clean
+
+all: build
+	signoff sim $(CONFIG) response --corner tt
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o . -N $*.spice ../../$<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/sieve_cal.vvp
+
+build/rtl/sieve_cal.vvp: rtl/sieve_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+test: build pytest rtl-test signoff
+
+pytest:
+	python3 -m pytest -v tests
+
+rtl-test: build/rtl/sieve_cal_tb.vvp
+	vvp -n build/rtl/sieve_cal_tb.vvp
+
+build/rtl/sieve_cal_tb.vvp: rtl/sieve_cal.sv tests/rtl/sieve_cal_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+signoff: build
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run $(CONFIG)
+
+# block benches, one corner at a time (CORNER=ss_cold and so on)
+amp-headroom: build
+	signoff sim $(CONFIG) amp_headroom --corner ss_cold
+
+amp-gain: build
+	signoff sim $(CONFIG) amp_gain --corner $(CORNER)
+
+startup: build
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+clk: build
+	signoff sim $(CONFIG) clk_phases --corner $(CORNER)
+
+latch: build
+	signoff sim $(CONFIG) latch_decide --corner $(CORNER)
+
+ref: build
+	signoff sim $(CONFIG) ref_ladder --corner $(CORNER)
+
+logic-cosim: build
+	signoff sim $(CONFIG) logic_cosim --corner tt
+
+# review case R11: a 10 us supply ramp, about 15 minutes; kept out of CI
+slow-ramp: build
+	signoff sim $(CONFIG) slow_ramp --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+* amp_gain: gain over trim, CM gain, HD3, settling and current of sieve_gain
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.param vcm=0.75
+.csparam level_cm={vcm}
+.csparam level_vdd={vdd}
+.include ../build/xschem/sieve_amp.spice
+.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_bias.spice
+.option method=gear reltol=1e-4
+
+* leaves wired as in sieve_gain, each on its own supply branch to split the current
+Vsupply VSUP 0 {vdd}
+Rsupply VSUP VDD 2
+Vibias VDD VDDB 0
+Viamp VDD VDDA 0
+Vitrim VDD VDDT 0
+Xbias VDDB 0 VBN VBP sieve_bias
+Xamp VDDA 0 INP INN OUTP OUTN VBN VBP TAILP TAILN sieve_amp
+Xtrim VDDT 0 VBN TAILP TAILN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sieve_trim
+
+* differential input through the source impedance of node 4 (1 pF)
+Vcm CM 0 {vcm}
+Vdp INPS STP dc 0 ac 0.5 sin(0 0 100k)
+Vdn STN INNS dc 0 ac 0.5 sin(0 0 100k)
+Vstp STP CM pwl(0 0 1n 0)
+Vstn CM STN pwl(0 0 1n 0)
+Rinp INPS INP 100
+Rinn INNS INN 100
+Cinp INP 0 1p
+Cinn INN 0 1p
+
+* filter load per output: next stage, C6 into node 2, latch, wiring
+Cnextp OUTP 0 0.5p
+Cnextn OUTN 0 0.5p
+C6p OUTP N2P 2.5p
+C6n OUTN N2N 2.5p
+C2p N2P 0 0.5p
+C2n N2N 0 0.5p
+Clatp OUTP 0 0.1p
+Clatn OUTN 0 0.1p
+Cwirep OUTP 0 20f
+Cwiren OUTN 0 20f
+Rn2p N2P 0 1g
+Rn2n N2N 0 1g
+
+* test current into the outputs for the output resistance
+Iinjp 0 OUTP dc 0 ac 0
+Iinjn 0 OUTN dc 0 ac 0
+
+* trim bits through a cell-like source resistance
+Vt0 T0S 0 0
+Vt1 T1S 0 0
+Vt2 T2S 0 0
+Vt3 T3S 0 0
+Vt4 T4S 0 0
+Vt5 T5S 0 0
+Rt0 T0S TRIM0 1k
+Rt1 T1S TRIM1 1k
+Rt2 T2S TRIM2 1k
+Rt3 T3S TRIM3 1k
+Rt4 T4S TRIM4 1k
+Rt5 T5S TRIM5 1k
+
+.control
+* set the trim code from the vector code
+let code = 0
+foreach code 0 32 63
+  let c = $code
+  foreach bit 0 1 2 3 4 5
+    let vbit = level_vdd * (floor(c / 2^$bit) - 2 * floor(c / 2^($bit + 1)))
+    alter vt{$bit} dc = $&vbit
+  end
+  ac lin 1 1k 1k
+  let g = real(v(outp) - v(outn))
+  echo "gain_code$code = $&g"
+end
+
+* CM gain and supply current at code 32
+foreach bit 0 1 2 3 4
+  alter vt{$bit} dc = 0
+end
+let vhigh = level_vdd
+alter vt5 dc = $&vhigh
+alter vdn acphase = 180
+ac lin 1 1k 1k
+let gcm = real((v(outp) + v(outn)) / 2) / 0.5
+echo "cm_gain = $&gcm"
+let gd = real(v(outp) - v(outn))
+alter vdn acphase = 0
+op
+let io = -i(vsupply)
+let ib = i(vibias)
+let ia = i(viamp) + i(vitrim)
+let ocm = (v(outp) + v(outn)) / 2
+echo "idd_total = $&io"
+echo "idd_bias = $&ib"
+echo "idd_amp_trim = $&ia"
+echo "out_cm = $&ocm"
+
+* input capacitance at 1 MHz, code 32
+ac lin 1 1meg 1meg
+let ipin = (v(inps) - v(inp)) / 100 - j(2 * pi * 1e6 * 1p) * v(inp)
+let cin_dm = imag(ipin / v(inp)) / (2 * pi * 1e6)
+echo "cin_dm_f = $&cin_dm"
+alter vdn acphase = 180
+ac lin 1 1meg 1meg
+let ipin = (v(inps) - v(inp)) / 100 - j(2 * pi * 1e6 * 1p) * v(inp)
+let cin_cm = imag(ipin / v(inp)) / (2 * pi * 1e6)
+echo "cin_cm_f = $&cin_cm"
+alter vdn acphase = 0
+
+* differential output resistance at 1 kHz, inputs held
+alter vdp ac = 0
+alter vdn ac = 0
+alter iinjp ac = 0.5
+alter iinjn ac = 0.5
+alter iinjn acphase = 180
+ac lin 1 1k 1k
+let rout = real(v(outp) - v(outn))
+echo "rout_per_side = $&rout"
+alter iinjp ac = 0
+alter iinjn ac = 0
+alter vdp ac = 0.5
+alter vdn ac = 0.5
+
+* HD3 at full scale: 400 mVpp differential, 100 kHz, second period analysed
+alter @vdp[sin] = [ 0 0.1 100k ]
+alter @vdn[sin] = [ 0 0.1 100k ]
+tran 10n 20u 0 10n
+linearize v(outp) v(outn)
+let od = v(outp) - v(outn)
+let t = time
+let n = length(t)
+let w = 2 * pi * 100k
+let sel = t ge 10u
+let a1 = mean(sel * od * sin(w * t))
+let b1 = mean(sel * od * cos(w * t))
+let a3 = mean(sel * od * sin(3 * w * t))
+let b3 = mean(sel * od * cos(3 * w * t))
+let hd3 = 10 * log10((a3^2 + b3^2) / (a1^2 + b1^2))
+let amp1 = 2 * sqrt(a1^2 + b1^2) / mean(sel)
+let chord = amp1 / 0.2
+echo "hd3_db = $&hd3"
+echo "fund_amp = $&amp1"
+echo "chord_gain = $&chord"
+
+* settling of a 200 mV differential step (-100 mV to +100 mV) into the filter load
+alter @vdp[sin] = [ 0 0 100k ]
+alter @vdn[sin] = [ 0 0 100k ]
+alter @vstp[pwl] = [ 0 -0.05 20n -0.05 20.1n 0.05 ]
+alter @vstn[pwl] = [ 0 -0.05 20n -0.05 20.1n 0.05 ]
+tran 10p 60n 0 20p
+let od = v(outp) - v(outn)
+meas tran vinit avg od from=15n to=20n
+meas tran vfinal avg od from=55n to=60n
+let err = abs(od - vfinal) / abs(vfinal - vinit)
+meas tran tlast when err=0.01 cross=last
+let tset = (tlast - 20n) * 1e9
+echo "settle_1pct_ns = $&tset"
+.endc
+.end

@@ -1,0 +1,133 @@
+* amp_headroom: current-source margins of sieve_gain at ss_cold
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.param vdd=1.14
+.param vcm=0.75
+.csparam level_cm={vcm}
+.csparam level_vdd={vdd}
+.include ../build/xschem/sieve_amp.spice
+.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_bias.spice
+.include ../spice/sieve_gain.spice
+.option method=gear reltol=1e-4
+
+* supply with its source resistance
+Vsupply VSUP 0 {vdd}
+Rsupply VSUP VDD 2
+
+* inputs from node 4 of the filter
+Vinp INPS 0 {vcm}
+Vinn INNS 0 {vcm}
+Rinp INPS INP 1k
+Rinn INNS INN 1k
+Cinp INP 0 1p
+Cinn INN 0 1p
+
+* trim bits through a cell-like source resistance
+Vt0 T0S 0 0
+Vt1 T1S 0 0
+Vt2 T2S 0 0
+Vt3 T3S 0 0
+Vt4 T4S 0 0
+Vt5 T5S 0 0
+Rt0 T0S TRIM0 1k
+Rt1 T1S TRIM1 1k
+Rt2 T2S TRIM2 1k
+Rt3 T3S TRIM3 1k
+Rt4 T4S TRIM4 1k
+Rt5 T5S TRIM5 1k
+
+X1 VDD 0 INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sieve_gain
+Cloadp OUTP 0 0.5p
+Cloadn OUTN 0 0.5p
+
+.control
+* margin = |vds| - vdss, vdss read from the PSP operating point
+set nsrc = ( xamp.xm4p xamp.xm4n xbias.xmdp )
+set nsnk = ( xamp.xm3p xamp.xm3n xbias.xmbp xtrim.xmup0 xtrim.xmup1 xtrim.xmup2 xtrim.xmup3 xtrim.xmup4 xtrim.xmup5 xtrim.xmun0 xtrim.xmun1 xtrim.xmun2 xtrim.xmun3 xtrim.xmun4 xtrim.xmun5 )
+set ninfo = ( xamp.xm1p xamp.xm1n xamp.xm6p xamp.xm6n )
+set pinfo = ( xamp.xm2p xamp.xm2n )
+let worst = 1
+let nfail = 0
+foreach code 0 63
+  if $code = 0
+    let vbit = 0
+  else
+    let vbit = level_vdd
+  end
+  alter vt0 dc = vbit
+  alter vt1 dc = vbit
+  alter vt2 dc = vbit
+  alter vt3 dc = vbit
+  alter vt4 dc = vbit
+  alter vt5 dc = vbit
+  foreach case 1 2 3 4
+    if $case = 1
+      set cname = cm_high
+      let vp = level_cm + 0.1
+      let vn = level_cm + 0.1
+    end
+    if $case = 2
+      set cname = cm_low
+      let vp = level_cm - 0.1
+      let vn = level_cm - 0.1
+    end
+    if $case = 3
+      set cname = cal_pos
+      let vp = level_cm + 0.1
+      let vn = level_cm - 0.1
+    end
+    if $case = 4
+      set cname = cal_neg
+      let vp = level_cm - 0.1
+      let vn = level_cm + 0.1
+    end
+    alter vinp dc = vp
+    alter vinn dc = vn
+    op
+    echo "code $code case $cname"
+    print v(outp) v(outn) v(x1.tailp) v(x1.tailn) v(x1.xamp.shiftp) v(x1.xamp.shiftn)
+    foreach d $nsrc
+      let m = abs(@n.x1.{$d}.nsg13_lv_pmos[vds]) - @n.x1.{$d}.nsg13_lv_pmos[vdss]
+      let ids = abs(@n.x1.{$d}.nsg13_lv_pmos[ids])
+      echo "  source $d margin $&m V ids $&ids A"
+      if m < worst
+        let worst = m
+      end
+      if m < 0.1
+        echo "  FAIL $d code $code case $cname margin $&m"
+        let nfail = nfail + 1
+      end
+    end
+    foreach d $nsnk
+      let m = abs(@n.x1.{$d}.nsg13_lv_nmos[vds]) - @n.x1.{$d}.nsg13_lv_nmos[vdss]
+      let ids = abs(@n.x1.{$d}.nsg13_lv_nmos[ids])
+      echo "  sink $d margin $&m V ids $&ids A"
+      if m < worst
+        let worst = m
+      end
+      if m < 0.1
+        echo "  FAIL $d code $code case $cname margin $&m"
+        let nfail = nfail + 1
+      end
+    end
+    foreach d $ninfo
+      let m = abs(@n.x1.{$d}.nsg13_lv_nmos[vds]) - @n.x1.{$d}.nsg13_lv_nmos[vdss]
+      echo "  signal $d margin $&m V"
+    end
+    foreach d $pinfo
+      let m = abs(@n.x1.{$d}.nsg13_lv_pmos[vds]) - @n.x1.{$d}.nsg13_lv_pmos[vdss]
+      echo "  signal $d margin $&m V"
+    end
+  end
+end
+echo "min_margin = $&worst"
+echo "failures = $&nfail"
+if nfail > 0
+  echo "headroom = FAIL"
+else
+  echo "headroom = PASS"
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+* sieve testbench: supply, clocks, reference, reset and loads around the filter
+* The including deck sets the parameters below (ramp, the supply's rise time, among them) and drives the signal
+* nodes SIGP and SIGN.
+.include ../spice/sieve.spice
+.include ../spice/sieve_core.spice
+.include ../spice/sieve_net.spice
+.include ../spice/sieve_gain.spice
+.include ../spice/sieve_logic.spice
+.include ../build/xschem/sieve_tg.spice
+.include ../build/xschem/sieve_amp.spice
+.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_bias.spice
+.include ../build/xschem/sieve_clk.spice
+.include ../build/xschem/sieve_ref.spice
+.include ../build/xschem/sieve_latch.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply: ramp from 0 (no DC start), a tone source in series, a low source impedance
+Vsupply SUPPLYSRC TONE PWL(0 0 {ramp} {vdd})
+Vtone TONE 0 SIN(0 {tone_amp} 2meg {tone_at})
+Rsupply SUPPLYSRC VDD 0.2
+
+* clocks: 25.0 ns period, highs of 11.5 ns and gaps of 1.0 ns at the 50 % points, 0.1 ns edges, 50 ohm
+Vphi1 PHI1SRC 0 PULSE(0 {vdd} {clock_at+0.95n} 0.1n 0.1n 11.4n 25n)
+Vphi2 PHI2SRC 0 PULSE(0 {vdd} {clock_at+13.45n} 0.1n 0.1n 11.4n 25n)
+Rphi1 PHI1SRC PHI1 50
+Rphi2 PHI2SRC PHI2 50
+
+* calibration reference: CM +-100 mV through 500 ohm
+Vrefp REFPSRC 0 PWL(0 0 {ramp} {vcm+0.1})
+Vrefn REFNSRC 0 PWL(0 0 {ramp} {vcm-0.1})
+Rrefp REFPSRC VREFP 500
+Rrefn REFNSRC VREFN 500
+
+* reset released 0.5 us after the supply is within 1 % of its final value; override and its code
+Vrstn RSTNSRC 0 PWL(0 0 {reset_at} 0 {reset_at+0.1n} {vdd})
+Rrstn RSTNSRC RSTN 50
+Vovr OVRSRC 0 PWL(0 0 {ramp} {override*vdd})
+Rovr OVRSRC TRIM_OVR 50
+Vtrimin TRIMINSRC 0 PWL(0 0 {ramp} {vdd})
+Rtrimin5 TRIMINSRC TRIM_IN5 50
+Rtrimin0 0 TRIM_IN0 50
+Rtrimin1 0 TRIM_IN1 50
+Rtrimin2 0 TRIM_IN2 50
+Rtrimin3 0 TRIM_IN3 50
+Rtrimin4 0 TRIM_IN4 50
+
+* signal source: 1 kohm with 0.2 pF at each pin
+Rsigp SIGP INP 1k
+Rsign SIGN INN 1k
+Cinp INP 0 0.2p
+Cinn INN 0 0.2p
+
+* the device
+xdut VDD 0 INP INN OUTP OUTN PHI1 PHI2 VREFP VREFN RSTN TRIM_OVR TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4
++ TRIM_IN5 DONE SAT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sieve
+
+* loads: the next stage on each output, a logic input on each flag
+Coutp OUTP 0 0.5p
+Coutn OUTN 0 0.5p
+Cdone DONE 0 10f
+Csat SAT 0 10f
+Ctrim0 TRIM0 0 10f
+Ctrim1 TRIM1 0 10f
+Ctrim2 TRIM2 0 10f
+Ctrim3 TRIM3 0 10f
+Ctrim4 TRIM4 0 10f
+Ctrim5 TRIM5 0 10f

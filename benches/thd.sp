@@ -1,0 +1,22 @@
+* thd: calibrated filter, 400 mVpp differential at 200 kHz, one period after settling
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.param ramp=0.2u vcm=0.75 clock_at=0.25u reset_at=0.7u override=0 tone_amp=0 tone_at=1
+* the sine starts after the calibration; the last period (5 us) is analysed, about 2 us after DONE
+.param sine_at=4.0u
+.include sieve_tb.inc
+
+Vcommon COMMON 0 PWL(0 0 {ramp} {vcm})
+Vsigp SIGP COMMON SIN(0 0.1 200k {sine_at})
+Vsign SIGN COMMON SIN(0 -0.1 200k {sine_at})
+
+.control
+save v(outp) v(outn) v(phi1) v(vdd) v(done)
+tran 0.1n 10.7u 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt v(outp) v(outn) v(phi1) v(vdd) v(done)
+.endc
+.end

@@ -1,0 +1,128 @@
+# Design notes
+
+Each entry is a failure met while building the filter: what was seen, why, and what changed. Figures name the
+bench and corner that gave them.
+
+## Amplifier headroom and common mode
+
+**Symptom.** With the input CM at 0.60 V the amplifier headroom bench (`make amp-headroom`, ss_cold) left
+-0.024 V beyond the saturation edge of the trim units and tails, and 0.062 V at 0.70 V.
+**Cause.** The NMOS pair's sources sit one VGS (about 0.45 V with body effect at -40 C) below an input at CM - 0.1 V.
+**Fix.** The input CM is 0.75 V, the lowest that keeps every current source 0.1 V from its edge (0.105 V at
+ss_cold, codes 0 and 63, inputs at CM +-0.1 V and +-Vcal). The window is narrow: 0.74 V and 0.76 V both fail.
+The port table records it.
+
+**Symptom.** A first output stage settled at an output CM of 0.95 V, and its PMOS source M4 lost its 0.1 V margin at
+ss_cold. **Cause.** The output is the input less the level shifter's VGS plus the PMOS follower's VSG, and the level
+shifter's own current source needed margin too. **Fix.** The level shifter is loaded by an rppd resistor, M6 is
+narrow, and M2 and M4 are wide. The output CM is 0.80 V.
+
+## Amplifier linearity
+
+**Symptom.** HD3 of -37 to -50 dB at full scale. **Cause.** The lightly degenerated pair compressed strongly on its
+own. **Fix.** RDEG and the ratio of pair to follower current are set so that the pair's compression cancels the
+follower's expansion: HD3 -65.3 dB at tt (amp_gain bench, 400 mVpp differential at 100 kHz).
+
+**Symptom.** Headroom failed at code 63 with both inputs at CM - 0.1 V (0.09 V). **Cause.** Only differential
+inputs had been swept. **Fix.** The pair is 52 um wide, for a lower VGS.
+
+## Trim range
+
+**Symptom.** Codes 0 and 63 reach -9 % to +14 % of k at ss_cold and ff_hot, short of the architecture's +-16 %.
+**Cause.** The trim adds tail current, which also takes current from the follower, so G rises faster and faster
+with the code. A range of +-18 % was reached, but the top steps were then 0.75 % of G, beyond the 0.55 % LSB limit.
+**Fix.** None yet: the range is traded for the step size. The untrimmed gain spread over the three corners is
+-1.3 % to +1.0 % at code 32 (amp_gain), so the range covers corners and a mismatch offset of several percent.
+
+## Bench mechanics
+
+- An ngspice control vector named `vdd` was shadowed by the node voltage in the AC plot, so every code read the same
+  gain. The vector is `level_vdd`, set by `.csparam`.
+- A `.meas when` threshold can't use an earlier measurement: the start-up bench measures against a `let` vector.
+- rppd's default body `sub!` becomes a floating local node inside a subcircuit: every rppd has body=VSS.
+- The start-up bench had its own `.temp`, so the sign-off tool refused it at -40 C and 85 C. The deck takes the
+  temperature from the tool.
+
+## Transmission gates
+
+**Symptom.** A 2/4 um gate had 16 kOhm at 0.55 V and 7 kOhm at 0.65 V at ss_cold (1.14 V, -40 C), against 2.1 kOhm
+at tt. **Cause.** Mid-rail, both devices are near threshold at low supply and cold. **Fix.** 6/12 um: each switch
+moves charge between about 0.25 and 0.34 pF in series, so 2.4 kOhm at 0.65 V gives 0.8 ns.
+
+## Capacitor centring
+
+**Symptom.** With the capacitors of the ideal design, less estimated parasitics, the network read 1.093 MHz with an
+ideal gain stage, and 1.043 MHz with the amplifier at code 32 (tt). **Cause.** C4 had given up 136 fF for an
+amplifier input that an ideal stage lacks, and the switch junctions and plate parasitics add to C1 and C3 unevenly.
+**Fix.** C1 and C3 were scaled from 0.332 to 0.311 pF in two steps, to 1.0008 MHz at tt with the amplifier at code
+32 (network bench in a scratch folder: the switches, capacitors and amplifier, with ideal clock sources), and to
+0.308 pF after the first whole-filter run read 1.0058 MHz after calibration. The final netlists read 0.9975 MHz
+after calibration at tt (signoff sim of the response bench). C5 grew by
+22 fF for the amplifier's gate-drain overlap to the opposite output.
+
+## Calibration logic
+
+- Icarus treats `$isunknown()` of a concatenation as true whatever its bits. The reset test uses the XOR reduction
+  compared with `=== 1'bx`.
+- The testbench clock rose at time zero while RSTN was x, so the state machine's fallback branch cleared SAT and a
+  planted "SAT not reset" fault passed. The clock now rises first at 13.5 ns, after the reset checks.
+- An adc_bridge with an unknown band would hand Verilog 0, x, 1 on one edge, two rising edges. Both thresholds are
+  0.6 V.
+- Icarus misses a reset that is already low at time zero, so the logic's outputs are unknown until the first clock
+  edge. The bridge drives unknown as 0 V, so the blocks behind the buffers start from a defined state.
+- A 20 ps print step forced the maximum time step of the co-simulation bench (168 s). With 0.5 ns it takes 26 s,
+  and its figures agree within 1 ps.
+
+## Whole-filter bench
+
+**Symptom.** The first whole-filter run at tt read fc 0.148 MHz and a passband gain of +9.9 dB, with the search
+itself correct (122 cycles, code 33). **Cause.** The pulse came 0.46 us after DONE, while the network was still
+settling from +-Vcal, which it holds through the calibration: the output moved 22 mV over the eight samples taken
+as its baseline. **Fix.** The pulse comes 2.4 us after DONE (period 238), and the measurement now refuses a record
+whose output moves by more than 0.1 % of the pulse in the eight samples before it. The same run then read
+1.0058 MHz, -0.08 dB, 28.9 dB and 2.3 % overshoot (scratch run of benches/response.sp at tt with the first
+latch, clock and ladder netlists).
+
+**Symptom.** One response run takes 13 minutes alone, and a mismatch sample took about 40 minutes of wall time
+with eight runs side by side (first clean-clone CI run). At that rate the first CI configuration (18 response runs,
+three untrimmed runs of the same length, a 26 us THD run and a 20 us slow-ramp run) would pass two hours, the CI
+limit. **Cause.** Every run simulates the calibration (3 us) and the network's recovery from it before anything is
+measured, with 0.1 ns clock edges throughout, and the runs share memory bandwidth. **Fix.** The slow-ramp run of
+review case R11 is a make target outside CI (`make slow-ramp`). The untrimmed bench stops after its 120 samples
+(no supply tone), and the THD bench analyses one period of 200 kHz (200 coherent samples), about 2 us after DONE, in
+place of four. On the record of a four-period scratch run (first latch netlists), the last one, two and four periods
+and one period starting 1.8 us after DONE all read -62.03 to -62.05 dB. The mismatch samples and corners of the
+locked rows all stay.
+
+## Latch
+
+**Symptom.** A StrongARM straight on the floating top plates decided -1 mV as +1 mV at tt, a residue (the part of
+the threshold that flips with POL, which the chop cannot cancel) of -7.2 %. **Cause.** The strobe pulls the top
+plates down about 190 mV through the input gates, and the switches to OUT at 0.8 V and 0.6 V have different
+resistance, so the common-mode kick becomes a 10 mV differential error that flips with POL. **Fix.** A small
+preamplifier (8/0.5 um pair, 57 kOhm rppd loads, gain about 5) between the plates and the StrongARM.
+
+**Symptom.** With the preamplifier but no isolation, the residue was -0.77 % at ss_cold. **Cause.** The StrongARM's
+kick reaches the top plates through the preamplifier's gate-drain capacitance. **Fix.** PMOS isolation switches that
+open on STROBE, with the StrongARM clock two inverters later. Opening the switch to OUT before the strobe was tried
+and rejected: its turn-off charge depends on the signal (6 mV).
+
+**Symptom.** Residue -0.23 % at ss_cold. **Cause.** How the top-plate reset switch's turn-off charge divides depends
+on the bottom-plate switch, which differs between the 0.8 V and 0.6 V sides. **Fix.** Reset switches cut from 2 um
+to 0.5 um: -0.04 %. latch_decide now reads -0.017 % (tt), -0.036 % (ss_cold) and +0.008 % (ff_hot), and -0.044 % and
++0.051 % with the OUT CM 50 mV away from the reference's at ss_cold.
+
+**Symptom.** NaN and "timestep too small" at ss_cold with CAL low. **Cause.** With calibration over, the top plates,
+their bias and the preamplifier's source node floated. **Fix.** With CAL low the reset and reference switches stay on
+and a PMOS parks the preamplifier's source high.
+
+The reference swap first sat at the taps. Read against the latch's common-mode charge, unequal swap switches there
+would give an error that flips with POL, so the swap moved ahead of the ladder, where its drop is ratiometric.
+
+## Clock and reference
+
+- An lv transmission gate at ss_cold (1.14 V, -40 C) has a dead zone near 0.6 V of about 70 kOhm um, both halves
+  near threshold. The swap switches are 24/48 um, for at most 1.6 kOhm of tap resistance with the bench's 500 Ohm.
+- A first operating point of the ladder at -40 C gave k = 0.970468, a solution that had not converged; reltol=1e-4
+  gives 0.969697.
+- In ngspice's control language `>` redirects output, so `let a = b > x` wrote files. The benches use `gt` and `lt`.
