@@ -67,7 +67,7 @@ ref: build
 logic-cosim: build
 	signoff sim $(CONFIG) logic_cosim --corner tt
 
-# review case R11: a 10 us supply ramp, about 15 minutes; kept out of CI
+# review case R11: the search with VDD 1 % below its final value (a row of signoff/sieve.toml)
 slow-ramp: build
 	signoff sim $(CONFIG) slow_ramp --corner tt
 

@@ -1,13 +1,11 @@
-* pulse and supply tone: the stimulus and record shared by the response and untrimmed benches
-* the pulse covers exactly the sampling instant of period 238 (its edges fall in PHI2), 2.4 us after DONE, once
-* the network has settled from the calibration's +-Vcal
-.param pulse_at={clock_at+237*25n+18n}
+* pulse and supply tone: the stimulus and record shared by the response, untrimmed and slow_ramp benches
+* The including deck sets pulse_period, the clock period whose sampling instant the pulse covers (its edges fall
+* in PHI2), tone_at and the stop time.
+.param pulse_at={clock_at+(pulse_period-1)*25n+18n}
 .include sieve_tb.inc
 
 Vsigp SIGP 0 PWL(0 0 {ramp} {vcm} {pulse_at} {vcm} {pulse_at+0.1n} {vcm+0.2} {pulse_at+25n} {vcm+0.2} {pulse_at+25.1n} {vcm})
 Vsign SIGN 0 PWL(0 0 {ramp} {vcm} {pulse_at} {vcm} {pulse_at+0.1n} {vcm-0.2} {pulse_at+25n} {vcm-0.2} {pulse_at+25.1n} {vcm})
-
-.csparam stop_time={tone_at+2.05u}
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(phi1) v(rstn) v(done) v(vdd) v(tone) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

@@ -1,6 +1,6 @@
 * sieve testbench: supply, clocks, reference, reset and loads around the filter
-* The including deck sets the parameters below (ramp, the supply's rise time, among them) and drives the signal
-* nodes SIGP and SIGN.
+* The including deck sets the parameters below and drives the signal nodes SIGP and SIGN. The supply rises to
+* first*vdd in ramp, stays there until hold and reaches vdd at settled (first=1 for a plain ramp).
 .include ../spice/sieve.spice
 .include ../spice/sieve_core.spice
 .include ../spice/sieve_net.spice
@@ -16,7 +16,7 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply: ramp from 0 (no DC start), a tone source in series, a low source impedance
-Vsupply SUPPLYSRC TONE PWL(0 0 {ramp} {vdd})
+Vsupply SUPPLYSRC TONE PWL(0 0 {ramp} {first*vdd} {hold} {first*vdd} {settled} {vdd})
 Vtone TONE 0 SIN(0 {tone_amp} 2meg {tone_at})
 Rsupply SUPPLYSRC VDD 0.2
 

@@ -3,7 +3,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
-.param ramp=0.2u vcm=0.75 clock_at=0.25u reset_at=0.7u override=0 tone_amp=0 tone_at=1
+.param ramp=0.2u vcm=0.75 clock_at=0.25u reset_at=0.7u override=0 tone_amp=0 tone_at=1 first=1
+.param hold={ramp+1n} settled={ramp+2n}
 * the sine starts after the calibration; the last period (5 us) is analysed, about 2 us after DONE
 .param sine_at=4.0u
 .include sieve_tb.inc

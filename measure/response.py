@@ -12,14 +12,16 @@ from measure.records import (RecordError, clock_falls, crossings, default_record
                              sample)
 
 CUTOFF_HZ = 1.0e6
-SAMPLES = 120
+SAMPLES = 80
+FIT_FROM = 10
+EXTENDED = 480
 BASELINE = 8
-SETTLED = 1e-3
+SETTLED = 5e-5
 PASSBAND_HZ = 50.0e3
 STOPBAND_HZ = 6.0e6
 TONE_HZ = 2.0e6
 TONE_DELAY = 0.5e-6
-TONE_PERIODS = 3
+TONE_PERIODS = 2
 COLUMNS = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(phi1)", "v(rstn)", "v(done)", "v(vdd)", "v(tone)", "i(vsupply)",
            *[f"v(trim{bit})" for bit in range(6)]]
 
@@ -46,6 +48,25 @@ def cutoff(impulse, period):
     frequency = grid[index - 1] + (low - target) / (low - high) * (grid[index] - grid[index - 1])
     stopband = abs(spectrum(impulse, STOPBAND_HZ, period)[0])
     return frequency, 20 * np.log10(reference), 20 * np.log10(reference / stopband)
+
+
+def extend(impulse, length=EXTENDED):
+    """The impulse response continued past its last sample by the second-order recursion that its tail follows.
+
+    After its first few samples the response of a second-order section obeys y[n] = a1*y[n-1] + a2*y[n-2]. The two
+    coefficients are fitted by least squares on the samples from FIT_FROM on, and the recursion carries the record to
+    `length` samples, so that a slowly decaying tail is not cut off where the simulation ends."""
+    tail = np.asarray(impulse[FIT_FROM:], dtype=float)
+    if len(tail) < 8:
+        raise RecordError("too few samples to continue the response")
+    past = np.column_stack([tail[1:-1], tail[:-2]])
+    (a1, a2), *_ = np.linalg.lstsq(past, tail[2:], rcond=None)
+    if np.max(np.abs(np.roots([1.0, -a1, -a2]))) >= 1.0:
+        raise RecordError("the response's tail does not decay")
+    extended = list(impulse)
+    while len(extended) < length:
+        extended.append(a1 * extended[-1] + a2 * extended[-2])
+    return np.array(extended)
 
 
 def overshoot(impulse):
@@ -101,8 +122,8 @@ def trim_code(record, supply, at):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
-def measure(record, untrimmed=False):
-    """Every figure of the record, as (name, value) pairs."""
+def measure(record, untrimmed=False, tone=True):
+    """Every figure of the record, as (name, value) pairs; without the supply tone, none of its figures."""
     time = record["time"]
     supply = float(np.median(record["v(vdd)"][time > time[-1] * 0.5]))
     falls, period = clock_falls(time, record["v(phi1)"], supply)
@@ -111,13 +132,21 @@ def measure(record, untrimmed=False):
     cycles, done = calibration_cycles(record, supply)
     after = falls > done
     impulse, start = pulse_response(output[after], stimulus[after])
+    impulse = extend(impulse)
     frequency, gain, attenuation = cutoff(impulse, period)
     figures = [("clock_mhz", 1e-6 / period), ("trim_code", trim_code(record, supply, falls[after][start]))]
     if untrimmed:
         return figures + [("fc_mhz_untrimmed", frequency / 1e6), ("fc_err_pct", (frequency / CUTOFF_HZ - 1) * 100)]
     window = (time >= falls[after][start]) & (time <= falls[after][start + SAMPLES - 1])
     current = -np.trapezoid(record["i(vsupply)"][window], time[window]) / np.ptp(time[window])
-    tone_start = first_time(time, record["v(tone)"], 1e-3)
+    filtering = [("fc_mhz", frequency / 1e6), ("gain_50k_db", gain), ("att_6m_db", attenuation),
+                 ("overshoot_pct", overshoot(impulse)), ("cal_cycles", cycles), ("idd_ma", current * 1e3)]
+    if not tone:
+        return figures + filtering
+    try:
+        tone_start = first_time(time, record["v(tone)"], 1e-3)
+    except RecordError:
+        raise RecordError("the record holds no supply tone") from None
     begin = tone_start + TONE_DELAY
     end = begin + TONE_PERIODS / TONE_HZ
     if end > time[-1]:
@@ -131,9 +160,7 @@ def measure(record, untrimmed=False):
     supply_tone = tone_amplitude(uniform, sample(time, record["v(vdd)"], uniform), TONE_HZ)
     if supply_tone < 1e-3:
         raise RecordError(f"the supply tone is only {supply_tone * 1e3:.3f} mV at the supply pin")
-    return figures + [
-        ("fc_mhz", frequency / 1e6), ("gain_50k_db", gain), ("att_6m_db", attenuation),
-        ("overshoot_pct", overshoot(impulse)), ("cal_cycles", cycles), ("idd_ma", current * 1e3),
+    return figures + filtering + [
         ("supply_tone_mv", supply_tone * 1e3), ("rejection_db", 20 * np.log10(supply_tone / max(output_tone, 1e-12))),
     ]
 
@@ -142,9 +169,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/response.txt)")
     parser.add_argument("--untrimmed", action="store_true", help="print the cutoff error before trim only")
+    parser.add_argument("--no-tone", action="store_true", help="the record ends after the pulse response")
     args = parser.parse_args(argv)
     path = default_record(args.record, "response.txt")
-    return print_figures("response", lambda: measure(read(path, COLUMNS), args.untrimmed))
+    return print_figures("response", lambda: measure(read(path, COLUMNS), args.untrimmed, not args.no_tone))
 
 
 if __name__ == "__main__":

@@ -107,6 +107,16 @@ def test_overshoot_known_step(tmp_path):
     assert found["overshoot_pct"] == pytest.approx(wanted, rel=1e-3)
 
 
+def test_tail_is_continued():
+    print("the first 80 samples of a slow biquad continued to 480 match its true response; a growing tail fails")
+    numerator, denominator = signal.cheby1(2, 3.0, 0.7e6, fs=1 / PERIOD)
+    true = signal.lfilter(numerator, denominator, np.r_[1.0, np.zeros(479)])
+    assert abs(true[80]) > 1e-3 * np.max(np.abs(true))
+    assert np.allclose(response.extend(true[:80]), true, atol=1e-9)
+    with pytest.raises(records.RecordError, match="decay"):
+        response.extend(1.05 ** np.arange(80) * np.cos(0.3 * np.arange(80)))
+
+
 def test_untrimmed_error_sign(tmp_path):
     print("a filter at 0.9 MHz reads -10 % before trim; one at 1.1 MHz reads +10 %")
     for cutoff_hz, sign in ((0.9e6, -1), (1.1e6, 1)):
@@ -114,6 +124,23 @@ def test_untrimmed_error_sign(tmp_path):
         found = figures(filter_record(tmp_path, numerator, denominator), untrimmed=True)
         assert found["fc_err_pct"] == pytest.approx(sign * 10, abs=0.2)
         assert "rejection_db" not in found
+
+
+def test_record_without_tone(tmp_path):
+    print("a record cut before the supply tone: the calibrated figures without the tone's, and a failure if asked for it")
+    numerator, denominator = signal.butter(2, 1e6, fs=1 / PERIOD)
+    path = filter_record(tmp_path, numerator, denominator, 0.97)
+    record = records.read(path, response.COLUMNS)
+    keep = record["time"] < (records.crossings(record["time"], record["v(done)"], 0.6, rising=True)[0] + 130 * PERIOD)
+    cut = {name: values[keep] for name, values in record.items()}
+    found = dict(response.measure(cut, tone=False))
+    cutoff, passband, _ = expected(numerator, denominator, 0.97)
+    assert found["fc_mhz"] == pytest.approx(cutoff / 1e6, rel=2e-3)
+    assert found["gain_50k_db"] == pytest.approx(passband, abs=0.01)
+    assert found["cal_cycles"] == 123
+    assert "rejection_db" not in found
+    with pytest.raises(records.RecordError, match="tone"):
+        response.measure(cut)
 
 
 def test_swapped_output_fails(tmp_path):

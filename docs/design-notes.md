@@ -87,12 +87,54 @@ latch, clock and ladder netlists).
 with eight runs side by side (first clean-clone CI run). At that rate the first CI configuration (18 response runs,
 three untrimmed runs of the same length, a 26 us THD run and a 20 us slow-ramp run) would pass two hours, the CI
 limit. **Cause.** Every run simulates the calibration (3 us) and the network's recovery from it before anything is
-measured, with 0.1 ns clock edges throughout, and the runs share memory bandwidth. **Fix.** The slow-ramp run of
-review case R11 is a make target outside CI (`make slow-ramp`). The untrimmed bench stops after its 120 samples
-(no supply tone), and the THD bench analyses one period of 200 kHz (200 coherent samples), about 2 us after DONE, in
+measured, with 0.1 ns clock edges throughout, and the runs share memory bandwidth. **Fix, first step.** The
+slow-ramp run of review case R11 went out of CI for a while (it is back, shorter: see Simulation time). The untrimmed
+bench stopped after its pulse response (no supply tone), and the THD bench analyses one period of 200 kHz (200 coherent samples), about 2 us after DONE, in
 place of four. On the record of a four-period scratch run (first latch netlists), the last one, two and four periods
 and one period starting 1.8 us after DONE all read -62.03 to -62.05 dB. The mismatch samples and corners of the
 locked rows all stay.
+
+## Simulation time
+
+**Symptom.** The first release's CI run on a clean clone did not end inside the two hours that CI is given: one
+response run took 13 min of CPU alone and about 40 min of wall time with eight side by side, and the configuration
+holds 18 response runs, three untrimmed runs, a THD run and the slow-ramp run of review case R11.
+**Cause.** ngspice took about 330 time points per clock period (88,774 in the first 4 us at tt). A histogram of the
+points over the period showed 5 a nanosecond wherever nothing switched, the 0.2 ns maximum step, and 20 to 30 a
+nanosecond around each clock edge, where the step was held by the charge tolerance (chgtol, 1e-14 C by default) on the
+small switch and gate capacitances. The benches also simulated more than they measured: 2.4 us of recovery before
+the pulse, 120 samples of a response that has died to 1e-4 after 80, three periods of the supply tone, and an untrimmed
+run as long as a calibrated one.
+**Fix.**
+- Options, compared on the whole tt response deck (the first four runs in a scratch folder, four side by side; every
+  one found trim code 32 unless named):
+
+  | Options (gear) | CPU (s) | fc (MHz) |
+  |---|---|---|
+  | reltol 1e-4 (first release) | 1830 | 0.99743 |
+  | reltol 1e-4, chgtol 1e-12 | 673 | 0.99730 |
+  | reltol 1e-3, chgtol 1e-13 | 621 | 0.99731 |
+  | reltol 1e-3, chgtol 1e-12 | 493 | 0.99446 (code 31: the last decision flipped) |
+  | reltol 1e-4, chgtol 1e-12, maximum step 0.5 ns | 572 | 0.99724 |
+  | reltol 1e-4, chgtol 1e-12, no maximum step | 879 | 0.99723 |
+
+  chgtol 1e-12 then stopped the slow-ramp deck at tt with "timestep too small" at 2.0379 us, 0.43 ns after a PHI1
+  fall, where the latch decides and the logic's clock crosses its bridge; a larger itl4 did not help, chgtol 3e-13
+  passed the same point in half the time of the default (165 s against 320 s for the first 2.2 us). The
+  configuration uses gear, reltol 1e-4 and chgtol 3e-13; the 0.2 ns maximum step stays, since without it the
+  step control took more points, not fewer.
+- 80 samples of the pulse response are taken and continued by the second-order recursion fitted on their tail
+  (measure/response.py, `extend`; on the first release's tt record, 60, 80 and 120 samples read fc within 0.01 %),
+  and the supply tone is measured over two periods after 0.5 us. The response deck simulates 9.8 us in place of
+  11.4, and the untrimmed deck, which has no search to wait for, 5.3 us in place of 9.35.
+- A first try put the pulse 76 periods after DONE, where about 10 uV of the network's +-Vcal is left against a 29 mV
+  response peak. The untrimmed deck so built read fc 0.99986, 1.0008 and 1.0023 MHz from its first 40, 60 and 80
+  samples at tt (signoff sim of the untrimmed bench): the dying residue, which the baseline cannot remove, bent the
+  tail. The pulse is back at 100 periods after DONE (about 1 uV left), and the measurement now refuses a record whose
+  output moves by more than 5e-5 of the pulse (20 uV) in the eight samples before it, in place of 1e-3.
+- The slow-ramp case of review case R11 is no longer a 10 us ramp: the search runs with VDD held 1 % below its final
+  value, which is what a slow ramp allows under the port table's rule, and the deck is as long as the response
+  deck without its tone.
 
 ## Latch
 

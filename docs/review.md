@@ -14,8 +14,8 @@ and its state now. "Open" means the run exists but the figure is not yet met or 
 | R6 | A 24 ns period labelled 40 MHz | Period 25.0 ns; the measurement takes fs from the PHI1 falls and fails beyond 0.1 % | tests/test_measure.py: a record at 41.7 MHz is refused | Closed |
 | R7 | The untrimmed bench could not run: reset holds the search | TRIM_OVR and TRIM_IN[5:0] skip the search | untrimmed bench at three corners | Closed: prints fc_err_pct |
 | R8 | C4 and C5 both to the output gives 3 MHz and 17 dB | Every terminal listed | spice/sieve_net.spice read against the architecture's list: C1 to C4 to VSS, C6 n2 to OUT, C5 n4 to OUT | Closed |
-| R9 | Forty whole-filter transients overrun the CI aim | One transient per sample: pulse response, then the supply tone | CI log: per-run and total time in the README | Open: one run takes 13 min alone and about 40 min with eight side by side; a whole CI run is expected at 95 to 100 min, over the 30 min aim, and has not been timed whole |
+| R9 | Forty whole-filter transients overrun the CI aim | One transient per sample: pulse response, then the supply tone; short decks and step control (docs/design-notes.md, Simulation time) | CI log: per-run and total time in the README | Open: the whole CI run is timed in the README; it is above the 30 min aim |
 | R10 | Chord gain, logic current, supply rejection as a statistic, drift with supply | k from the ladder, chord ratio 0.12 % at tt (amp_gain); idd_ma leaves out the logic and says so; rejection over mismatch samples | amp_gain, response | Open for the datasheet (release 3) |
-| R11 | RSTN may rise at 90 % of a slow ramp, so the trim is found at 1.03 V and kept at 1.14 V | RSTN may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V (port table) | response bench: RSTN 0.5 us after a ramp that ends at 0.2 us; `make slow-ramp`: a 10 us ramp with RSTN at the limit | Rule in the port table; the slow-ramp run read 1.0057 MHz once (scratch, first latch netlists) and stands in signoff/pending until it is a row |
-| R12 | No configuration checks a drawn amplifier; the stopband row could pass on its schematic | A configuration of kind analog for the amplifier with its trim DAC, and the stopband row on its extraction | signoff/pending lists the layout and that configuration | Open until the layout (release 2) |
-| R13 | Lowering TRIM_OVR after an override start leaves an untrimmed filter with DONE high | When TRIM_OVR falls, DONE clears and a full search starts; an override raised in a search aborts it | tests/rtl/sieve_cal_tb.sv: override release after an override start, and raised and lowered during a search | Closed in the logic testbench |
+| R11 | RSTN may rise at 90 % of a slow ramp, so the trim is found at 1.03 V and kept at 1.14 V | RSTN may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V (port table) | row slow_supply of signoff/sieve.toml: the slow_ramp bench runs the search with VDD held 1 % below its final value, then filters at the final value (tt and ff_hot; at ss_cold the 1.14 V floor leaves VDD at its final value) | SLOW_RAMP_STATE |
+| R12 | No configuration checks a drawn amplifier; the stopband row could pass on its schematic | A configuration of kind analog for the amplifier with its trim DAC (DRC, LVS, its own row), and the response bench behind the stopband row on the extracted amplifier at every corner | signoff/pending, key amp_layout, holds the rule until the layout exists | Not built yet (release 2) |
+| R13 | Lowering TRIM_OVR after an override start leaves an untrimmed filter with DONE high | When TRIM_OVR falls, DONE clears and a full search starts; an override raised in a search aborts it | row logic_rtl of signoff/sieve.toml (logic.rtl_failures = 0): the RTL testbench releases the override after an override start and raises and lowers it during a search | Closed in the RTL testbench; the self-checking bench around the model (release 3) is to repeat it |
