@@ -26,6 +26,10 @@ Csp OUTP N2P 2.5p
 Csn OUTN N2N 2.5p
 Cn2p N2P 0 0.5p
 Cn2n N2N 0 0.5p
+* node 2 has only capacitors to it here (the switches that set its level are left out): a noiseless path gives the
+* operating point a DC level there, and nothing else
+Rdc2p N2P 0 1e12 noisy=0
+Rdc2n N2N 0 1e12 noisy=0
 Clp OUTP 0 0.1p
 Cln OUTN 0 0.1p
 

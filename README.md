@@ -25,28 +25,29 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, kit devices, estimated wire and plate
-loads), simulated in ngspice with the calibration logic in Icarus. The nominal figures at ss_cold and ff_hot are from
-`signoff sim signoff/sieve.toml response --samples 0` runs with the netlists of commit 673d21d; the tt nominal figures are from the same
-command at tt (`--corner tt`). The mismatch ranges are the five fixed-seed samples of each corner from the clean-clone
-CI run of commit 18215de (four of five at ff_hot: that run was stopped after 89 minutes, as the next section says);
-that commit's latch differs from this one only in how it rests when calibration is over.
+loads), simulated in ngspice with the calibration logic in Icarus. All are from one run of `.ci/run` on a clean
+clone of commit 58e86fb with an empty HOME (its spec/table.md and spec/values.csv, and each run's post.log), except
+the noise estimate, which the same bench gave unchanged (67.743 uV) after its operating point was given a DC path at
+node 2 (`signoff sim signoff/sieve.toml noise --corner tt`).
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.9975 | 1.0096 | 0.9911 | 0.9966 to 0.9978 (tt), 1.0075 to 1.0094 (ss_cold), 0.9883 to 0.9911 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.106 | -0.317 | -0.084 | -0.374 to -0.091 |
-| Attenuation at 6 MHz (dB) | at least 26 | 28.99 | 28.99 | 28.96 | 28.95 to 29.00 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 164 | 169 | 123 | 54.2 to 82.8 (the nominal runs are symmetric) |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -59.38 (one period; two periods read -59.38 too) | | | |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.9973 | 1.0094 | 0.9910 | 0.9942 to 0.9976 (tt), 1.0072 to 1.0092 (ss_cold), 0.9851 to 0.9890 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.103 | -0.315 | -0.082 | -0.371 to -0.107 |
+| Attenuation at 6 MHz (dB) | at least 26 | 28.99 | 29.00 | 28.97 | 28.96 to 29.00 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 109 | 108 | 110 | 54.2 to 74.7 (tt), 54.4 to 82.5 (ss_cold), 53.9 to 68.2 (ff_hot); the nominal runs are symmetric |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -59.26 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded) | at most 0.83 | 0.450 | 0.345 | 0.560 | 0.343 to 0.564 |
-| Step overshoot (%) | at most 20 | 2.24 | 2.48 | 2.09 | 2.05 to 2.48 |
+| Supply current while filtering (mA, logic excluded) | at most 0.83 | 0.450 | 0.345 | 0.560 | 0.343 to 0.567 |
+| Step overshoot (%) | at most 20 | 2.23 | 2.47 | 2.08 | 1.99 to 2.47 |
 | Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.057, 0.080 | 0.064, 0.090 | 0.050, 0.071 | |
 | In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 67.7 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.27 | | | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.31 | +1.20 | -2.17 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9973 | | 0.9878 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
+| Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
-The trim codes found were 31 to 32 at ss_cold, 32 to 33 at tt and 35 to 36 at ff_hot. The amplifier alone
+The trim codes found were 31 to 33 at tt, 31 to 32 at ss_cold and 34 to 36 at ff_hot. The amplifier alone
 (`make amp-gain`) gives G = 0.972 at code 32 at tt, 0.868 at code 0 and 1.103 at code 63; HD3 -65.3 dB at full scale;
 output CM 0.80 V; 391 uA with its trim DAC and 34 uA of bias. The supply current row is measured with the logic
 in Icarus, which draws nothing there.
@@ -61,7 +62,7 @@ Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off too
 |---|---|
 | `make` | Netlists the leaf cells, compiles the logic, and runs the whole filter at typical (the response bench), printing its figures |
 | `make test` | What CI runs: the measurement and logic tests, then `signoff run signoff/sieve.toml` over every corner and mismatch sample, after printing `signoff/pending` |
-| `make amp-headroom`, `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim` | One block bench at one corner |
+| `make amp-headroom`, `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
 
 ## Ports
 
@@ -95,15 +96,14 @@ d_cosim and draws no current there.
 
 ## Run times
 
-One response run (11.4 us simulated: supply ramp, calibration, recovery, 120 samples of the pulse response and the
-supply tone) took 12 min 58 s of CPU alone on this machine (run of benches/response.sp with the first latch
-netlists). With eight runs side by side, each took about 40 minutes of wall time: the clean-clone CI run of
-commit 18215de finished its first eight mismatch samples after about 42 minutes and its next eight after about 88,
-and was stopped at 89 min 33 s, before its last group (the nominal ss_cold and ff_hot runs, THD, the untrimmed runs
-and the short benches) had run. After that run the THD bench was cut to one analysed period, the untrimmed bench
-to its pulse response, and the slow-ramp run of review case R11 moved to `make slow-ramp`. A whole CI run is
-expected to take about 95 to 100 minutes on eight cores: three groups of eight long runs. This whole CI run has not
-been timed.
+The clean-clone run of `.ci/run` for commit 58e86fb took 2306 s (38 min 26 s) on this machine's eight cores, 2284 s
+of it in `signoff run`. Its whole-filter runs went eight side by side: a response run (9.8 us simulated: supply
+ramp, calibration, recovery, 80 samples of the pulse response, the supply tone) took 718 to 772 s of wall time each
+(from its deck's to its record's time stamp), three waves of them in all, then the slow-supply, untrimmed, THD,
+noise and start-up runs and the logic testbench. One response run at tt with four other runs beside it took 657 s.
+The first release's runs took 13 min alone and about 40 min eight side by side; docs/design-notes.md, "Simulation
+time", says what changed. The specification's five samples a corner take 15 of the 18 response runs; each further
+sample a corner adds three runs, about 5 min on eight cores.
 
 ## Files
 

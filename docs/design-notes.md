@@ -40,6 +40,10 @@ with the code. A range of +-18 % was reached, but the top steps were then 0.75 %
   gain. The vector is `level_vdd`, set by `.csparam`.
 - A `.meas when` threshold can't use an earlier measurement: the start-up bench measures against a `let` vector.
 - rppd's default body `sub!` becomes a floating local node inside a subcircuit: every rppd has body=VSS.
+- The noise bench's operating point failed gmin and source stepping (singular matrix at node 2, which has only
+  capacitors to it there) and was found by ngspice's transient fallback, which the sign-off run noted. A 1 TOhm
+  resistor with noisy=0 from each node 2 to ground gives it a DC level and adds no noise; the estimate read
+  67.743 uV before and after (clean-clone CI run of commit 58e86fb, then `signoff sim ... noise --corner tt`).
 - The start-up bench had its own `.temp`, so the sign-off tool refused it at -40 C and 85 C. The deck takes the
   temperature from the tool.
 
