@@ -97,7 +97,8 @@ d_cosim and draws no current there.
 ## Run times
 
 The clean-clone run of `.ci/run` for commit 58e86fb took 2306 s (38 min 26 s) on this machine's eight cores, 2284 s
-of it in `signoff run`. Its whole-filter runs went eight side by side: a response run (9.8 us simulated: supply
+of it in `signoff run`; the one for commit 38e7b41 (the noise bench's DC path at node 2 and these docs) took 1778 s
+(29 min 38 s) and gave the same figures. Its whole-filter runs went eight side by side: a response run (9.8 us simulated: supply
 ramp, calibration, recovery, 80 samples of the pulse response, the supply tone) took 718 to 772 s of wall time each
 (from its deck's to its record's time stamp), three waves of them in all, then the slow-supply, untrimmed, THD,
 noise and start-up runs and the logic testbench. One response run at tt with four other runs beside it took 657 s.
