@@ -110,7 +110,8 @@ small switch and gate capacitances. The benches also simulated more than they me
 the pulse, 120 samples of a response that has died to 1e-4 after 80, three periods of the supply tone, and an untrimmed
 run as long as a calibrated one.
 **Fix.**
-- Options, compared on the whole tt response deck (the first four runs in a scratch folder, four side by side; every
+- Options, compared on the whole tt response deck of the first release (scratch runs, four to nine side by side, so
+  the CPU times compare only roughly; every
   one found trim code 32 unless named):
 
   | Options (gear) | CPU (s) | fc (MHz) |
