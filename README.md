@@ -79,7 +79,7 @@ Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off too
 | TRIM[5:0] | out | the trim code in use; 32 in reset |
 
 The input CM is 0.75 V, not the 0.60 V first planned, because an NMOS pair at 0.60 V leaves its tails no headroom at
-1.14 V and -40 C (docs/design-notes.md, "Amplifier headroom and common mode").
+1.14 V and -40 C (doc/design-notes.md, "Amplifier headroom and common mode").
 
 ## Calibration
 
@@ -102,7 +102,7 @@ of it in `signoff run`; the one for commit 38e7b41 (the noise bench's DC path at
 ramp, calibration, recovery, 80 samples of the pulse response, the supply tone) took 718 to 772 s of wall time each
 (from its deck's to its record's time stamp), three waves of them in all, then the slow-supply, untrimmed, THD,
 noise and start-up runs and the logic testbench. One response run at tt with four other runs beside it took 657 s.
-The first release's runs took 13 min alone and about 40 min eight side by side; docs/design-notes.md, "Simulation
+The first release's runs took 13 min alone and about 40 min eight side by side; doc/design-notes.md, "Simulation
 time", says what changed. The specification's five samples a corner take 15 of the 18 response runs; each further
 sample a corner adds three runs, about 5 min on eight cores.
 
@@ -117,7 +117,7 @@ sample a corner adds three runs, about 5 min on eight cores.
 | `measure/` | Python scripts that turn the benches' records into figures |
 | `tests/` | pytest tests of the measurement scripts, the logic testbench, and test inputs in `tests/cases/` |
 | `signoff/` | `sieve.toml` (benches and cells), `sieve.limits.toml` (the specification's limits, a locked copy) and `pending` (every open item) |
-| `docs/` | design notes and the review table |
+| `doc/` | design notes and the review table |
 
 ## Status
 

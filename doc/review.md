@@ -14,7 +14,7 @@ and its state now. "Open" means the run exists but the figure is not yet met or 
 | R6 | A 24 ns period labelled 40 MHz | Period 25.0 ns; the measurement takes fs from the PHI1 falls and fails beyond 0.1 % | tests/test_measure.py: a record at 41.7 MHz is refused | Closed |
 | R7 | The untrimmed bench could not run: reset holds the search | TRIM_OVR and TRIM_IN[5:0] skip the search | untrimmed bench at three corners | Closed: -0.31 %, +1.20 % and -2.17 % at tt, ss_cold and ff_hot (clean-clone CI run of commit 58e86fb) |
 | R8 | C4 and C5 both to the output gives 3 MHz and 17 dB | Every terminal listed | spice/sieve_net.spice read against the architecture's list: C1 to C4 to VSS, C6 n2 to OUT, C5 n4 to OUT | Closed |
-| R9 | Forty whole-filter transients overrun the CI aim | One transient per sample: pulse response, then the supply tone; short decks and step control (docs/design-notes.md, Simulation time) | CI log: per-run and total time in the README | Open: the clean-clone CI run of commit 58e86fb took 38 min 26 s and that of commit 38e7b41 29 min 38 s, with every locked sample and corner (README, Run times), about the 30 min aim |
+| R9 | Forty whole-filter transients overrun the CI aim | One transient per sample: pulse response, then the supply tone; short decks and step control (doc/design-notes.md, Simulation time) | CI log: per-run and total time in the README | Open: the clean-clone CI run of commit 58e86fb took 38 min 26 s and that of commit 38e7b41 29 min 38 s, with every locked sample and corner (README, Run times), about the 30 min aim |
 | R10 | Chord gain, logic current, supply rejection as a statistic, drift with supply | k from the ladder, chord ratio 0.12 % at tt (amp_gain); idd_ma leaves out the logic and says so; rejection over mismatch samples | amp_gain, response | Open for the datasheet (release 3) |
 | R11 | RSTN may rise at 90 % of a slow ramp, so the trim is found at 1.03 V and kept at 1.14 V | RSTN may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V (port table) | row slow_supply of signoff/sieve.toml: the slow_ramp bench runs the search with VDD held 1 % below its final value, then filters at the final value (tt and ff_hot; at ss_cold the 1.14 V floor leaves VDD at its final value) | Closed: 0.9973 MHz (tt, code 32) and 0.9878 MHz (ff_hot, code 35) in the clean-clone CI run of commit 58e86fb |
 | R12 | No configuration checks a drawn amplifier; the stopband row could pass on its schematic | A configuration of kind analog for the amplifier with its trim DAC (DRC, LVS, its own row), and the response bench behind the stopband row on the extracted amplifier at every corner | signoff/pending, key amp_layout, holds the rule until the layout exists | Not built yet (release 2) |
