@@ -5,10 +5,10 @@
 .param vdd=1.2
 .param ramp=0.2u vcm=0.75 clock_at=0.25u reset_at=0.7u override=0 first=1
 .param hold={ramp+1n} settled={ramp+2n}
-* DONE rises at period 140 (3.75 us); the pulse comes 100 periods later, once the calibration's +-Vcal has died
-* away in the network (about 1 uV left: 10 uV, 24 periods earlier, moved fc by 0.2 %); 80 samples of its response,
-* then the tone from 8.25 us: 0.5 us to settle and two periods of 2 MHz measured
-.param pulse_period=240 tone_amp=10m tone_at=8.25u
-.csparam stop_time=9.8u
+* DONE rises at period 140 (3.75 us) and the pulse comes 50 periods later. The +-Vcal that the network holds from the
+* calibration is still decaying then, and the measurement fits that decay on the 30 samples before the pulse and
+* takes it away. 80 samples of the response, then the tone from 7.0 us: 0.5 us to settle and two periods measured
+.param pulse_period=190 tone_amp=10m tone_at=7.0u
+.csparam stop_time=8.55u
 .include pulse_tone.inc
 .end

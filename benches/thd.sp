@@ -15,7 +15,9 @@ Vsign SIGN COMMON SIN(0 -0.1 200k {sine_at})
 
 .control
 save v(outp) v(outn) v(phi1) v(vdd) v(done)
-tran 0.1n 10.7u 0 0.2n
+* trtol back to an analog deck's default, as in the response bench
+set xtrtol=7
+tran 0.1n 10.7u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt v(outp) v(outn) v(phi1) v(vdd) v(done)

@@ -15,8 +15,9 @@ CUTOFF_HZ = 1.0e6
 SAMPLES = 80
 FIT_FROM = 10
 EXTENDED = 480
-BASELINE = 8
+BASELINE = 30
 SETTLED = 5e-5
+RESIDUE_FIT = 2e-6
 PASSBAND_HZ = 50.0e3
 STOPBAND_HZ = 6.0e6
 TONE_HZ = 2.0e6
@@ -78,6 +79,22 @@ def overshoot(impulse):
     return max(0.0, (step.max() - final) / final * 100)
 
 
+def free_response(before, count):
+    """The output's own decay before the pulse, continued over the next count samples.
+
+    What the network still holds from the calibration decays through the filter's two poles towards a constant, so
+    it obeys y[n] = a1*y[n-1] + a2*y[n-2] + d. The three coefficients are fitted on the samples before the pulse and
+    the recursion continues them; the pulse response is what the output does beyond that."""
+    past = np.column_stack([before[1:-1], before[:-2], np.ones(len(before) - 2)])
+    (a1, a2, offset), *_ = np.linalg.lstsq(past, before[2:], rcond=None)
+    misfit = np.sqrt(np.mean((past @ [a1, a2, offset] - before[2:]) ** 2))
+    poles = np.abs(np.roots([1.0, -a1, -a2]))
+    continued = list(before[-2:])
+    for _ in range(count):
+        continued.append(a1 * continued[-1] + a2 * continued[-2] + offset)
+    return np.array(continued[2:]), misfit, np.max(poles)
+
+
 def pulse_response(output, stimulus):
     """Impulse response from the sampled output and input, around the one sample that the pulse covers."""
     baseline_input = np.median(stimulus)
@@ -87,14 +104,19 @@ def pulse_response(output, stimulus):
         raise RecordError(f"the input pulse must cover exactly one sampling instant, not {len(hits)}")
     start = hits[0]
     if start < BASELINE:
-        raise RecordError("too few samples before the pulse")
+        raise RecordError(f"only {start} samples before the pulse, not {BASELINE}")
     if start + SAMPLES > len(output):
         raise RecordError(f"only {len(output) - start} samples after the pulse, not {SAMPLES}")
+    pulse = stimulus[start] - baseline_input
     before = output[start - BASELINE:start]
-    if np.ptp(before) > SETTLED * abs(stimulus[start] - baseline_input):
-        raise RecordError(f"the output still moves by {np.ptp(before) * 1e3:.3f} mV in the {BASELINE} samples before the pulse")
-    baseline = np.mean(before)
-    return (output[start:start + SAMPLES] - baseline) / (stimulus[start] - baseline_input), start
+    if np.ptp(before) <= SETTLED * abs(pulse):
+        baseline = np.mean(before)
+    else:
+        baseline, misfit, pole = free_response(before, SAMPLES)
+        if pole >= 1.0 or misfit > RESIDUE_FIT * abs(pulse):
+            raise RecordError(f"the output still moves by {np.ptp(before) * 1e3:.3f} mV in the {BASELINE} samples "
+                              f"before the pulse, and not as a decay of the filter ({misfit * 1e6:.3f} uV from it)")
+    return (output[start:start + SAMPLES] - baseline) / pulse, start
 
 
 def tone_amplitude(time, value, frequency):

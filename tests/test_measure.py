@@ -28,8 +28,11 @@ def write(path, columns):
 
 
 def filter_record(tmp_path, numerator, denominator, gain=1.0, tone_mv=10.0, output_tone_mv=0.05, period=PERIOD,
-                  swap=False):
-    """A whole response record: reset, calibration, one pulse, its sampled response, then a supply tone."""
+                  swap=False, residue=0.0):
+    """A whole response record: reset, calibration, one pulse, its sampled response, then a supply tone.
+
+    residue is what the network still holds when DONE rises, as a differential output that then decays through the
+    filter's own poles."""
     periods = 400
     time, phi1 = clock_points(periods, period)
     index = np.floor(time / period + 1e-9).astype(int)
@@ -38,13 +41,15 @@ def filter_record(tmp_path, numerator, denominator, gain=1.0, tone_mv=10.0, outp
     release = int(np.ceil(0.71e-6 / period))
     done_cycle = release + 122
     done = np.where((index > done_cycle) | ((index == done_cycle) & (phase >= 1e-9)), SUPPLY, 0.0)
-    pulse_cycle = done_cycle + 10
+    pulse_cycle = done_cycle + 50
     # input moves in PHI2 (at 18 ns), so one PHI1 fall sees the pulse
     shifted = index - (phase < 18e-9)
     stimulus = np.where(shifted == pulse_cycle - 1, 0.4, 0.0)
     impulse = signal.lfilter(numerator, denominator, np.r_[1.0, np.zeros(periods)]) * gain
     # output value of cycle n is valid from 3 ns into PHI1; earlier it still shows the previous PHI2 value
     cycle_value = np.r_[np.zeros(pulse_cycle), 0.4 * impulse[:periods - pulse_cycle]]
+    free = signal.lfilter(numerator, denominator, np.r_[1.0, np.zeros(periods)])
+    cycle_value = cycle_value + residue / free.max() * np.r_[np.zeros(done_cycle), free[:periods - done_cycle]]
     current = cycle_value[index]
     previous = cycle_value[np.maximum(index - 1, 0)]
     output = np.where(phase >= 3e-9, current, previous)
@@ -187,11 +192,29 @@ def test_missing_and_garbled_records(tmp_path):
     assert response.main([str(tmp_path / "absent.txt")]) == 1
 
 
+@pytest.mark.parametrize("residue", [0.2, -0.05])
+def test_calibration_residue_is_removed(tmp_path, residue):
+    print(f"{residue * 1e3:.0f} mV left from the calibration, decaying through the filter, reads as a clean record")
+    numerator, denominator = signal.butter(2, 1e6, fs=1 / PERIOD)
+    clean = figures(filter_record(tmp_path, numerator, denominator, 0.97))
+    path = filter_record(tmp_path, numerator, denominator, 0.97, residue=residue)
+    record = records.read(path, response.COLUMNS)
+    falls, _ = records.clock_falls(record["time"], record["v(phi1)"], 1.2)
+    output = records.sample(record["time"], record["v(outp)"] - record["v(outn)"], falls)
+    done = records.crossings(record["time"], record["v(done)"], 0.6, rising=True)[0]
+    before = output[(falls > done + 20 * PERIOD) & (falls < done + 49 * PERIOD)]
+    assert np.ptp(before) > 10 * response.SETTLED * 0.4
+    found = figures(path)
+    for name in ("fc_mhz", "gain_50k_db", "att_6m_db", "overshoot_pct"):
+        assert found[name] == pytest.approx(clean[name], rel=1e-4, abs=1e-4)
+
+
 def test_unsettled_baseline_fails(tmp_path):
-    print("an output that still drifts before the pulse fails")
+    print("an output that drifts before the pulse in a way the filter can't (a decay plus a steady tone) fails")
     numerator, denominator = signal.butter(2, 1e6, fs=1 / PERIOD)
     record = records.read(filter_record(tmp_path, numerator, denominator), response.COLUMNS)
-    record["v(outp)"] = record["v(outp)"] + 0.2 * np.exp(-record["time"] / 2e-6)
+    time = record["time"]
+    record["v(outp)"] = record["v(outp)"] + 0.2 * np.exp(-time / 2e-6) + 2e-3 * np.sin(2 * np.pi * 0.3e6 * time)
     with pytest.raises(records.RecordError, match="still moves"):
         response.measure(record)
 

@@ -141,6 +141,35 @@ run as long as a calibrated one.
   value, which is what a slow ramp allows under the port table's rule, and the deck is as long as the response
   deck without its tone.
 
+**Symptom.** A clean-clone CI run took 12,400 CPU-seconds on 8 cores, at the limit of a 2-core machine, and the 18
+response runs took about 11,000 of them. **Cause.** With the calibration logic in the deck, ngspice lowers trtol from
+7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the step stayed near 30 points a
+nanosecond for 2 ns after each clock edge: 154 of the 160 points of a period at a 1 ns maximum step. The deck also
+waited 100 periods after DONE for the calibration's +-Vcal to die away before the pulse. **Fix.**
+- `set xtrtol=7` before the transient puts back the default of an analog deck. The response bench at tt, in copies
+  of the tree at commit 5bf2a9c, four side by side, with the old 100-period wait:
+
+  | Transient (gear, reltol 1e-4, chgtol 3e-13) | CPU (s) | trim code | fc (MHz) |
+  |---|---|---|---|
+  | maximum step 0.2 ns (as before) | 679 | 32 | 0.99727 |
+  | maximum step 0.5 ns | 582 | 32 | 0.99728 |
+  | maximum step 1 ns | 545 | 32 | 0.99725 |
+  | maximum step 1 ns, KLU | 582 | 32 | 0.99725 |
+  | maximum step 1 ns, xtrtol 3 | 404 | 32 | 0.99719 |
+  | maximum step 1 ns, xtrtol 7 | 354 | 32 | 0.99703 |
+  | maximum step 2 ns, xtrtol 7 | 322 | 33 | 1.0002 (the last decision flipped) |
+
+  The benches with the logic in them use a 1 ns maximum step and xtrtol 7.
+- The pulse comes 50 periods after DONE. The residue still decays then (0.39 mV over the eight samples before the
+  pulse at tt), but through the filter's own poles towards a constant, so it obeys y[n] = a1*y[n-1] + a2*y[n-2] + d.
+  The measurement fits that recursion on the 30 samples before the pulse and subtracts its continuation
+  (measure/response.py, `free_response`), and refuses a record that it does not fit within 2e-6 of the pulse or
+  whose fit does not decay. On the record of the 50-period run at tt (0.5 ns step) this read 0.99717 MHz, against
+  0.99728 MHz with the 100-period wait; fitting 40 samples read 0.99728 MHz. The response deck simulates 8.55 us in
+  place of 9.8, the untrimmed deck 4.05 us in place of 5.3, the slow-ramp deck 7.05 us in place of 8.3.
+- With both, the response bench at tt read 0.99692 MHz, -0.100 dB, 28.996 dB, 2.23 % and 108.7 dB, code 32, in
+  369 CPU-seconds with seven other runs beside it (signoff sim at tt, the tree of this change).
+
 ## Latch
 
 **Symptom.** A StrongARM straight on the floating top plates decided -1 mV as +1 mV at tt, a residue (the part of
