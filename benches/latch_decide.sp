@@ -2,14 +2,15 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .param vdd=1.2
 .option method=gear reltol=1e-4
 .include ../build/xschem/sieve_clk.spice
 .include ../build/xschem/sieve_ref.spice
 .include ../build/xschem/sieve_latch.spice
-.param cm=0.7
-.param search_dcm=0
+.param cm=0.75
+.param search_dcm=0.05
+* the amplifier's gain at trim codes 0 and 63 against k, the nearest of the three corners (amp_gain)
+.csparam code0_ratio=0.91 code63_ratio=1.14
 
 * supplies, the latch on its own for its current
 Vdd VDD 0 {vdd}
@@ -39,8 +40,8 @@ Rrefn refn_src VREFN 500
 
 * amplifier output: level taken from the k taps, plus steps against KCAL
 * of -20 mV in cycle 4, then +1, -1, +1, -1 mV in cycles 6 to 12
-Voutp_dc outp_a 0 dc 0.7
-Voutn_dc outn_a 0 dc 0.7
+Voutp_dc outp_a 0 dc 0.8
+Voutn_dc outn_a 0 dc 0.8
 Vstepp outp_src outp_a PWL(0 -10m 128n -10m 129n 0.5m 178n 0.5m 179n -0.5m 228n -0.5m 229n 0.5m 278n 0.5m 279n -0.5m)
 Vstepn outn_src outn_a PWL(0 10m 128n 10m 129n -0.5m 178n -0.5m 179n 0.5m 228n 0.5m 229n -0.5m 278n -0.5m 279n 0.5m)
 Routp outp_src OUTP 1k
@@ -124,7 +125,7 @@ set residue_pct = $&residue_pct
 let kcal_mv = 1000*$kd_0
 echo "kcal_mv = $&kcal_mv"
 
-* decide 1 mV either side of the threshold at three common-mode offsets of OUT against KCAL
+* decide 1 mV either side of the threshold at OUT CM 0.80 V and 50 mV either side
 * PHI1 falls at 13.5 ns plus 25 ns a cycle; CMP is read at the next PHI1 rise
 alter @vstepp[pwl] = [ 0 -10m 128n -10m 129n 0.5m 178n 0.5m 179n -0.5m 228n -0.5m 229n 0.5m 278n 0.5m 279n -0.5m ]
 alter @vstepn[pwl] = [ 0 10m 128n 10m 129n -0.5m 178n -0.5m 179n 0.5m 228n 0.5m 229n -0.5m 278n -0.5m 279n 0.5m ]
@@ -132,7 +133,7 @@ set decide_worst = 0
 set strobe_worst = 0
 set wrong = 0
 set s1_dip = 2
-foreach dcm 0 0.05 -0.05
+foreach dcm 0.05 0.1 0
   let vp = $kcm_0 + $dcm + $thr_0/2
   let vn = $kcm_0 + $dcm - $thr_0/2
   alter voutp_dc dc = $&vp
@@ -170,10 +171,36 @@ foreach dcm 0 0.05 -0.05
       end
     end
   end
-  if $dcm eq 0
+  if $dcm eq 0.05
     meas tran ilatch avg i(vddl) from=77n to=302n
     let idd_cal = -1e6*ilatch
     set idd_cal = $&idd_cal
+  end
+end
+
+* decide at the amplifier's output for trim codes 0 and 63, OUT CM 0.80 V: every strobe low, then every one high
+alter @vstepp[pwl] = [ 0 0 128n 0 129n 0 178n 0 179n 0 228n 0 229n 0 278n 0 279n 0 ]
+alter @vstepn[pwl] = [ 0 0 128n 0 129n 0 178n 0 179n 0 228n 0 229n 0 278n 0 279n 0 ]
+foreach code 0 63
+  if $code eq 0
+    let ratio = code0_ratio
+  else
+    let ratio = code63_ratio
+  end
+  let vp = $kcm_0 + 0.05 + ratio*$kd_0/2
+  let vn = $kcm_0 + 0.05 - ratio*$kd_0/2
+  alter voutp_dc dc = $&vp
+  alter voutn_dc dc = $&vn
+  tran 50p 305n
+  foreach n 4 6 8 10 12
+    let tread = 2e-9 + 25e-9*$n
+    meas tran cmp_at find v(cmp) at=$&tread
+    let bit = cmp_at gt $vh
+    if bit ne ($code eq 63)
+      let wrong = $wrong + 1
+      set wrong = $&wrong
+      echo "wrong decision: code=$code cycle=$n"
+    end
   end
 end
 

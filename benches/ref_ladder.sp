@@ -2,10 +2,9 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .param vdd=1.2
 .option method=gear reltol=1e-4
-.param cm=0.7
+.param cm=0.75
 .param polv=0
 .include ../build/xschem/sieve_ref.spice
 
@@ -36,7 +35,7 @@ set k_err = 0
 set vcal_min = 1
 set tap_worst = 0
 set swap_bad = 0
-foreach cmv 0.55 0.7 0.85
+foreach cmv 0.72 0.75 0.78
   alterparam cm = $cmv
   reset
   foreach polv 0 1

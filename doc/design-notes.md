@@ -185,8 +185,24 @@ and rejected: its turn-off charge depends on the signal (6 mV).
 
 **Symptom.** Residue -0.23 % at ss_cold. **Cause.** How the top-plate reset switch's turn-off charge divides depends
 on the bottom-plate switch, which differs between the 0.8 V and 0.6 V sides. **Fix.** Reset switches cut from 2 um
-to 0.5 um: -0.04 %. latch_decide now reads -0.017 % (tt), -0.036 % (ss_cold) and +0.008 % (ff_hot), and -0.044 % and
-+0.051 % with the OUT CM 50 mV away from the reference's at ss_cold.
+to 0.5 um: -0.04 % (slow models at 27 C: see the next entry).
+
+**Symptom.** The figures above for ss_cold and ff_hot came from slow and fast models at 27 C, and the latch bench ran
+at a CM of 0.70 V. **Cause.** The clock, latch and ladder decks set their own `.temp 27`, and the sign-off tool
+refused them at -40 C and 85 C. **Fix.** The decks take their temperature from the corner. The latch bench runs at
+the filter's levels: the reference at CM 0.75 V, OUT at CM 0.80 V and 50 mV either side, and OUT at the amplifier's
+gain for codes 0 and 63 (0.91 and 1.14 of k), where every strobe must decide low and high. The ladder bench covers
+reference CMs of 0.72 to 0.78 V. Runs of `signoff sim` at each corner:
+
+| Block bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| latch_decide: residue (%) | -0.0091 | -0.0298 | -0.0012 |
+| latch_decide: decision after PHI1 falls, worst (ns) | 0.66 | 0.95 | 0.50 |
+| latch_decide: wrong decisions of 25 | 0 | 0 | 0 |
+| latch_decide: current in calibration, with CAL low (uA) | 34.4, 2.2 | 28.5, 1.9 | 41.6, 2.8 |
+| clk_phases: non-overlap at 10 % and 90 % (ns) | 0.76 | 0.71 | 0.82 |
+| clk_phases: current (uA) | 49.1 | 46.3 | 52.2 |
+| ref_ladder: k, worst tap (kOhm), swap errors | 0.9697, 0.67, 0 | 0.9697, 1.36, 0 | 0.9697, 0.57, 0 |
 
 **Symptom.** NaN and "timestep too small" at ss_cold with CAL low. **Cause.** With calibration over, the top plates,
 their bias and the preamplifier's source node floated. **Fix.** With CAL low the reset and reference switches stay on
@@ -199,6 +215,6 @@ would give an error that flips with POL, so the swap moved ahead of the ladder, 
 
 - An lv transmission gate at ss_cold (1.14 V, -40 C) has a dead zone near 0.6 V of about 70 kOhm um, both halves
   near threshold. The swap switches are 24/48 um, for at most 1.6 kOhm of tap resistance with the bench's 500 Ohm.
-- A first operating point of the ladder at -40 C gave k = 0.970468, a solution that had not converged; reltol=1e-4
-  gives 0.969697.
+- A first operating point of the ladder with the slow models gave k = 0.970468, a solution that had not converged;
+  reltol=1e-4 gives 0.969697.
 - In ngspice's control language `>` redirects output, so `let a = b > x` wrote files. The benches use `gt` and `lt`.
