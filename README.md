@@ -110,7 +110,7 @@ sample a corner adds three runs, about 5 min on eight cores.
 
 | Folder | What it holds |
 |---|---|
-| `xschem/` | Leaf cells (sieve_amp, sieve_trim, sieve_bias, sieve_tg, sieve_clk, sieve_ref, sieve_latch). The amplifier, trim and bias schematics are typed out by `amp_schematics.py` from `amp_sizes.json` and say so; the others are hand-drawn in xschem's text format |
+| `xschem/` | Leaf cells (sieve_amp, sieve_trim, sieve_bias, sieve_tg, sieve_clk, sieve_ref, sieve_latch). The .sch files are the source and are edited as xschem files, each device's reason as text beside it. sieve_tg was written by hand in xschem's format; the other six were first typed out by converters that have since been removed (review case R16), and they place net labels on device pins rather than wires. The amplifier with its trim is to be redrawn with wires as the layout's LVS reference (release 2, part 2) |
 | `spice/` | Hand-written levels above the leaves: sieve_net, sieve_gain, sieve_core, sieve, and sieve_logic (the search in d_cosim behind kit standard cells) |
 | `rtl/` | sieve_cal.sv, the calibration search |
 | `benches/` | ngspice decks: the filter benches behind the rows and one bench for each block |
