@@ -5,12 +5,20 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sieve_tg sieve_amp sieve_trim sieve_bias sieve_clk sieve_ref sieve_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/sieve.toml
+CROSSINGS := crossings/crossings.toml
+comma := ,
+space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists rtl test pytest rtl-test signoff pending amp-headroom amp-gain startup clk latch ref \
-	logic-cosim slow-ramp clean
+.PHONY: all build netlists rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings \
+	startup clk latch ref logic-cosim slow-ramp clean
 
+# the filter at typical, one nominal run
 all: build
+	signoff sim $(CONFIG) response --corner tt --samples 0
+
+# the filter at typical with the rows' mismatch samples
+mismatch: build
 	signoff sim $(CONFIG) response --corner tt
 
 build: netlists rtl
@@ -46,8 +54,26 @@ signoff: build
 	signoff run $(CONFIG)
 
 # block benches, one corner at a time (CORNER=ss_cold and so on)
+# review case R14: the input CM window at ss_cold and at the passives-against-transistors crossing
 amp-headroom: build
 	signoff sim $(CONFIG) amp_headroom --corner ss_cold
+	signoff sim $(CROSSINGS) amp_headroom --corner ss_cold_pbcs
+
+# review case R19: the trim range against the corner spread and 4 sigma of the gain's and the latch's mismatch at
+# ss_cold and ff_hot: amp_gain with 30 samples, latch_decide with 10 (a latch sample takes 5 to 10 CPU-minutes);
+# outside CI
+AMP_MISMATCH := build/amp-mismatch
+amp-mismatch: build
+	signoff sim $(CONFIG) amp_gain --corner ss_cold,ff_hot --samples 30 --out $(AMP_MISMATCH)/amp_gain
+	signoff sim $(CONFIG) latch_decide --corner ss_cold,ff_hot --samples 10 --out $(AMP_MISMATCH)/latch_decide
+	python3 measure/trim_range.py $(AMP_MISMATCH)
+
+# each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml);
+# outside CI
+CROSS_CORNERS := ss_cold ff_hot_low ss_cold_pbcs ff_hot_pwcs
+crossings: build
+	signoff sim $(CROSSINGS) amp_headroom amp_gain latch_decide clk_phases ref_ladder startup response \
+	  --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) --samples 0 --out build/crossings
 
 amp-gain: build
 	signoff sim $(CONFIG) amp_gain --corner $(CORNER)

@@ -1,8 +1,4 @@
 * amp_gain: gain over trim, CM gain, HD3, settling and current of sieve_gain
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
 .param vcm=0.75
 .csparam level_cm={vcm}
 .csparam level_vdd={vdd}
@@ -65,18 +61,33 @@ Rt4 T4S TRIM4 1k
 Rt5 T5S TRIM5 1k
 
 .control
-* set the trim code from the vector code
-let code = 0
-foreach code 0 32 63
-  let c = $code
+* gain at every trim code; range against k = 32/33, steps against the gain
+let gains = vector(64)
+let c = 0
+while c < 64
   foreach bit 0 1 2 3 4 5
     let vbit = level_vdd * (floor(c / 2^$bit) - 2 * floor(c / 2^($bit + 1)))
     alter vt{$bit} dc = $&vbit
   end
   ac lin 1 1k 1k
-  let g = real(v(outp) - v(outn))
-  echo "gain_code$code = $&g"
+  let gains[c] = real(v(outp) - v(outn))
+  let c = c + 1
 end
+let steps = 100 * (gains[1,63] - gains[0,62]) / gains[0,62]
+let g0 = gains[0]
+let g32 = gains[32]
+let g63 = gains[63]
+let range_low = 100 * (g0 * 33 / 32 - 1)
+let range_high = 100 * (g63 * 33 / 32 - 1)
+let lsb_max = maximum(steps)
+let lsb_min = minimum(steps)
+echo "gain_code0 = $&g0"
+echo "gain_code32 = $&g32"
+echo "gain_code63 = $&g63"
+echo "range_low_pct = $&range_low"
+echo "range_high_pct = $&range_high"
+echo "lsb_max_pct = $&lsb_max"
+echo "lsb_min_pct = $&lsb_min"
 
 * CM gain and supply current at code 32
 foreach bit 0 1 2 3 4

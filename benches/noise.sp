@@ -1,8 +1,5 @@
 * noise: output noise density of the amplifier at its operating point, trim at code 32
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.75
+.param vcm=0.75
 .include ../build/xschem/sieve_amp.spice
 .include ../build/xschem/sieve_trim.spice
 .include ../build/xschem/sieve_bias.spice

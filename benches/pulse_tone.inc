@@ -9,9 +9,10 @@ Vsign SIGN 0 PWL(0 0 {ramp} {vcm} {pulse_at} {vcm} {pulse_at+0.1n} {vcm-0.2} {pu
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(phi1) v(rstn) v(done) v(vdd) v(tone) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* ngspice cuts trtol from 7 to 1 for the whole circuit once the logic's XSPICE devices are in it, which held the step
-* near 30 points a nanosecond after each clock edge; xtrtol puts back the default of an analog deck
-set xtrtol=7
+* trtol 1 with the logic's XSPICE devices in the deck, ngspice's own choice for a mixed-signal run. Raised to 5 or
+* 7, the step control stopped runs with "timestep too small" at a PHI1 fall, where the logic's clock crosses its
+* bridge and the latch decides: two of 28 runs at 5 (doc/design-notes.md, Simulation time)
+set xtrtol=1
 tran 0.1n $&stop_time 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -3,10 +3,6 @@
 * 1 % in 10 us, so the whole search (3.05 us) can run at 99 % of VDD. Here VDD reaches 99 % in 0.2 us, stays
 * there through the search (a little lower than the slow ramp would be), reaches its final value 0.25 us after
 * DONE, and the pulse response is then taken as in the response bench. No supply tone.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
 * first: 99 % of VDD, and never below the specified floor of 1.14 V
 .param ramp=0.2u vcm=0.75 clock_at=0.25u reset_at=0.7u override=0 first={max(0.99, 1.14/vdd)}
 .param hold=3.8u settled=4.0u

@@ -1,8 +1,4 @@
 * startup: bias and amplifier from a VDD ramp
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
 .param vcm=0.75
 .include ../build/xschem/sieve_amp.spice
 .include ../build/xschem/sieve_trim.spice

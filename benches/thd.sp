@@ -1,8 +1,4 @@
 * thd: calibrated filter, 400 mVpp differential at 200 kHz, one period after settling
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
 .param ramp=0.2u vcm=0.75 clock_at=0.25u reset_at=0.7u override=0 tone_amp=0 tone_at=1 first=1
 .param hold={ramp+1n} settled={ramp+2n}
 * the sine starts after the calibration; the last period (5 us) is analysed, about 2 us after DONE
@@ -15,8 +11,8 @@ Vsign SIGN COMMON SIN(0 -0.1 200k {sine_at})
 
 .control
 save v(outp) v(outn) v(phi1) v(vdd) v(done)
-* trtol back to an analog deck's default, as in the response bench
-set xtrtol=7
+* trtol as in the response bench (benches/pulse_tone.inc)
+set xtrtol=1
 tran 0.1n 10.7u 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,132 @@
+"""Trim range against the corners and the mismatch (review case R19).
+
+Reads the run logs of `make amp-mismatch`: the amp_gain and latch_decide benches with the same fixed-seed samples
+at each corner, one sign-off output folder per bench (FOLDER/amp_gain, FOLDER/latch_decide), with one run log a
+sample (.../CORNER_sample_N/run.log) holding that sample's figures as `name = value` lines.
+
+At a corner, code 0 must reach below the target and code 63 above it by
+    4 sigma of the gain's mismatch (range_low_pct, range_high_pct over the samples)
+  + 4 sigma of the latch's share: a calibration pass decides G against k(1 + offset/kcal), so the latch's offset
+    moves one pass's target by offset_mv / kcal_mv (the two POL passes average it out, but each must stay in range)
+  + 2 % to spare,
+the corner's own spread being in the samples' mean. The margins left at each end are printed; the worst corner
+decides, and the script fails if either end falls short.
+"""
+
+import argparse
+import re
+import statistics
+import sys
+from pathlib import Path
+
+SIGMAS = 4.0
+SPARE_PCT = 2.0
+GAIN_KEYS = ("range_low_pct", "range_high_pct", "gain_code32", "lsb_max_pct")
+LATCH_KEYS = ("offset_mv", "kcal_mv")
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class RangeError(Exception):
+    pass
+
+
+def figures(log, keys):
+    """The named figures of one run log; a missing or unreadable one is an error."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) in keys:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise RangeError(f"{log}: {match.group(1)} reads '{match.group(2)}', not a number") from None
+            if value != value:
+                raise RangeError(f"{log}: {match.group(1)} is NaN")
+            found[match.group(1)] = value
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise RangeError(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+def samples(folder, corner, keys):
+    """Figures of every sample's run log of one bench at one corner."""
+    logs = sorted(Path(folder).glob(f"**/{corner}_sample_*/run.log"))
+    if len(logs) < 2:
+        raise RangeError(f"{folder}: {len(logs)} sample run logs at {corner}, a spread needs at least 2")
+    return [figures(log, keys) for log in logs]
+
+
+def spread(rows, key):
+    values = [row[key] for row in rows]
+    return statistics.fmean(values), statistics.stdev(values), min(values), max(values)
+
+
+def corner_margins(gain_rows, latch_rows):
+    low_mean, low_sigma, low_min, low_max = spread(gain_rows, "range_low_pct")
+    high_mean, high_sigma, high_min, high_max = spread(gain_rows, "range_high_pct")
+    offset_mean, offset_sigma, _, _ = spread(latch_rows, "offset_mv")
+    kcal = statistics.fmean(row["kcal_mv"] for row in latch_rows)
+    if kcal <= 0:
+        raise RangeError(f"kcal_mv averages {kcal}, not a positive calibration step")
+    latch_sigma = 100.0 * offset_sigma / kcal
+    need = SIGMAS * latch_sigma + SPARE_PCT
+    return {
+        "range_low_pct": (low_mean, low_sigma, low_min, low_max),
+        "range_high_pct": (high_mean, high_sigma, high_min, high_max),
+        "gain_code32": spread(gain_rows, "gain_code32"),
+        "lsb_max_pct": spread(gain_rows, "lsb_max_pct"),
+        "offset_mv": (offset_mean, offset_sigma),
+        "kcal_mv": kcal,
+        "latch_sigma_pct": latch_sigma,
+        # code 0 must reach below -need even for a sample 4 sigma above the mean, code 63 above +need 4 sigma below
+        "margin_low_pct": -(low_mean + SIGMAS * low_sigma) - need,
+        "margin_high_pct": (high_mean - SIGMAS * high_sigma) - need,
+    }
+
+
+def evaluate(folder, corners):
+    results = {}
+    for corner in corners:
+        gain_rows = samples(Path(folder) / "amp_gain", corner, GAIN_KEYS)
+        latch_rows = samples(Path(folder) / "latch_decide", corner, LATCH_KEYS)
+        results[corner] = corner_margins(gain_rows, latch_rows)
+    worst_low = min(corners, key=lambda corner: results[corner]["margin_low_pct"])
+    worst_high = min(corners, key=lambda corner: results[corner]["margin_high_pct"])
+    return results, worst_low, worst_high
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder")
+    parser.add_argument("--corners", default="ss_cold,ff_hot")
+    args = parser.parse_args(argv)
+    corners = [corner for corner in args.corners.split(",") if corner]
+    try:
+        results, worst_low, worst_high = evaluate(args.folder, corners)
+    except (RangeError, OSError) as error:
+        print(f"trim_range: {error}", file=sys.stderr)
+        return 2
+    for corner in corners:
+        r = results[corner]
+        print(f"{corner}: code 0 {r['range_low_pct'][0]:+.3f} % (sigma {r['range_low_pct'][1]:.3f}, "
+              f"{r['range_low_pct'][2]:+.3f} .. {r['range_low_pct'][3]:+.3f}), "
+              f"code 63 {r['range_high_pct'][0]:+.3f} % (sigma {r['range_high_pct'][1]:.3f}, "
+              f"{r['range_high_pct'][2]:+.3f} .. {r['range_high_pct'][3]:+.3f})")
+        print(f"{corner}: G(32) {r['gain_code32'][0]:.5f} (sigma {r['gain_code32'][1]:.5f}), "
+              f"largest LSB {r['lsb_max_pct'][3]:.3f} %, latch offset sigma {r['offset_mv'][1]:.3f} mV "
+              f"against kcal {r['kcal_mv']:.1f} mV = {r['latch_sigma_pct']:.3f} %")
+        print(f"{corner}: margin_low_pct = {r['margin_low_pct']:.3f}  margin_high_pct = {r['margin_high_pct']:.3f}")
+    low = results[worst_low]["margin_low_pct"]
+    high = results[worst_high]["margin_high_pct"]
+    print(f"trim_range.margin_low_pct = {low:.3f} ({worst_low})")
+    print(f"trim_range.margin_high_pct = {high:.3f} ({worst_high})")
+    if low < 0 or high < 0:
+        print("trim_range: the range does not cover the corners and 4 sigma of the mismatch with 2 % to spare")
+        return 1
+    print("trim_range: covered")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
