@@ -1,0 +1,172 @@
+Design review: findings and what closes them
+============================================
+
+The plan was reviewed before any circuit was drawn (ten findings, R1 to R10); a reading of the plan and the
+specification between the rounds found three more (R11 to R13), and a second round read the first release as
+built (R14 to R20). The findings and fixes are those of the project's design review (first and second round);
+each row here names the test or run that shows the finding closed, and its state. "Open" means that the run exists
+but the figure is not yet met, or not yet measured at every corner. Severity: *high* would make the filter miss a
+row of the specification, or a row pass on what was not the circuit; *medium* would leave a case untested or a
+figure unsupported; *low* is a figure or wording to correct.
+
+Runs named "CI run of commit X" are clean-clone runs of ``.ci/run`` (README, Run times); "signoff sim" runs are one
+bench at one corner on the tree of the commit that made the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 24 24 26 16
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - high
+     - A four-input latch trims G to the pair ratio times k; pair mismatch and a CM difference move fc by several %
+     - Charge-domain subtraction: sampling MIMs on +-k*Vcal in P2, moved to OUT+- in P1, then a preamplifier and a
+       two-input StrongARM
+     - ``make latch`` (latch_decide) at tt, ss_cold and ff_hot at the filter's levels: +-1 mV decided right at OUT
+       CM 0.80 V and 50 mV either side, and at the gains of codes 0 and 63; residue in doc/design-notes.md, Latch;
+       the response bench calibrates through it at every corner
+     - Closed at three corners (R15 reruns)
+   * - R2
+     - high
+     - The ideal capacitors centre the pole, not the -3 dB point, and absorb no parasitics
+     - C1 to C6 centred on the -3 dB point relative to 50 kHz; parasitics absorbed; one fc definition in bench and
+       model
+     - response at tt: fc within 0.5 % of 1.000 MHz
+     - Closed: 0.9968 MHz after calibration at tt (clean-clone CI run of commit 06ad9ee); the R14 resizing moved it by less than 0.1 %, so the network was not recentred
+   * - R3
+     - high
+     - No current-source headroom at ss_cold with an input CM of 0.60 V
+     - Input CM 0.75 V, chosen by the headroom bench; output CM free of the input's
+     - ``make amp-headroom`` at ss_cold (see R14 for the window)
+     - Closed; widened by R14
+   * - R4
+     - medium
+     - Bias not settled when the search starts; a DC start hides it
+     - Bias with no RC on its lines, steered trim, 8-cycle wait per bit; benches ramp VDD
+     - startup bench (row startup: settle_us at -40 C and 85 C, with settle_0p1_us printed beside it); the response
+       bench ramps VDD from 0
+     - Closed: bias within 2 % in 0.141 us and within 0.1 % in 0.264 us at worst over the three corners at -40 C and 85 C (clean-clone CI run of commit 06ad9ee)
+   * - R5
+     - high
+     - Trim range too small for the spread plus offset; a pass on a rail spoils the average
+     - Range target as R19 sets it; SAT flags a pass on a rail; floor bias compensated
+     - ``make amp-mismatch`` (R19); the RTL testbench sets SAT beyond the range
+     - See R19; SAT and the floor compensation pass in the RTL testbench (row logic_rtl)
+   * - R6
+     - high
+     - A 24 ns period labelled 40 MHz
+     - Period 25.0 ns; the measurement takes fs from the PHI1 falls and fails beyond 0.1 %
+     - tests/test_measure.py: a record at 41.7 MHz is refused
+     - Closed
+   * - R7
+     - medium
+     - The untrimmed bench could not run: reset holds the search
+     - TRIM_OVR and TRIM_IN[5:0] skip the search
+     - untrimmed bench at three corners (row cutoff_untrimmed)
+     - Closed: -0.32 %, +1.37 % and -2.29 % at tt, ss_cold and ff_hot (clean-clone CI run of commit 06ad9ee)
+   * - R8
+     - high
+     - C4 and C5 both to the output gives 3 MHz and 17 dB
+     - Every terminal listed
+     - spice/sieve_net.spice read against the architecture's list: C1 to C4 to VSS, C6 n2 to OUT, C5 n4 to OUT
+     - Closed
+   * - R9
+     - medium
+     - Forty whole-filter transients overrun the CI aim
+     - One transient per sample: pulse response, then the supply tone; short decks and step control
+       (doc/design-notes.md, Simulation time)
+     - ``.ci/run`` under ``time`` on a clean clone (README, Run times)
+     - See R20
+   * - R10
+     - low
+     - Chord gain, logic current, supply rejection as a statistic, drift with supply
+     - k from the ladder, chord ratio printed by amp_gain; idd_ma leaves out the logic and says so; rejection over
+       mismatch samples
+     - amp_gain, response
+     - Open for the datasheet (release 3)
+   * - R11
+     - medium
+     - RSTN may rise at 90 % of a slow ramp, so the trim is found at 1.03 V and kept at 1.14 V
+     - RSTN may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V (port table)
+     - row slow_supply: the slow_ramp bench searches with VDD 1 % below its final value, then filters at the final
+       value (tt and ff_hot; at ss_cold the 1.14 V floor leaves VDD at its final value)
+     - Closed: 0.9939 MHz (tt, code 31) and 0.9889 MHz (ff_hot, code 36) in the clean-clone CI run of commit 06ad9ee
+   * - R12
+     - high
+     - No configuration checks a drawn amplifier; the stopband row could pass on its schematic
+     - A configuration of kind analog for the amplifier with its trim DAC (DRC, LVS, its own row), and the response
+       bench behind the stopband row on the extracted amplifier at every corner
+     - signoff/pending, key amp_layout, holds the rule until the layout exists
+     - Not built yet (release 2, part 2)
+   * - R13
+     - medium
+     - Lowering TRIM_OVR after an override start leaves an untrimmed filter with DONE high
+     - When TRIM_OVR falls, DONE clears and a full search starts; an override raised in a search aborts it
+     - row logic_rtl (logic.rtl_failures = 0): the RTL testbench releases the override after an override start and
+       raises and lowers it during a search
+     - Closed in the RTL testbench; the self-checking bench around the model (release 3) is to repeat it
+   * - R14
+     - high
+     - The input CM window is +-5 mV: at ss_cold the tails and trim units keep their 0.1 V margin only from 0.745 to
+       0.755 V, found at res wcs only; the port table gives no tolerance
+     - The amplifier's and the trim's current sources resized (M4 8 x 20/0.5 um, M3 25 x 3.2/3 um, MB 15 x 3.2/3
+       um, trim unit 3.2/3 um): every current source 0.05 V in saturation at 0.72 and 0.78 V and 0.1 V at 0.75 V,
+       for INP/INN and the reference's CM alike; the port table states 0.75 +- 0.03 V
+     - ``make amp-headroom`` (amp_headroom at ss_cold and at the crossing ss_cold_pbcs: margin_center,
+       margin_ends, failures); every locked row at three corners with five samples (the clean-clone CI run of commit 06ad9ee)
+     - Closed at ss_cold (0.113 V at the centre, 0.087 V at the ends) and ss_cold_pbcs (0.103, 0.078) in ``make crossings`` on commit 06ad9ee; the crossing ff_hot_low keeps 0.075 V at the centre for M4 and is listed in signoff/pending (crossing_ff_hot_low)
+   * - R15
+     - medium
+     - clk_phases, latch_decide and ref_ladder carried their own ``.temp 27``, so their ss_cold and ff_hot figures
+       were at 27 C; the latch bench ran at CM 0.70 V. Found here as well: every bench set its own ``.param vdd=1.2``
+       after the corner's header, so the ss_cold and ff_hot runs, the filter's among them, were at 1.2 V
+     - The decks take temperature, supply and models from the corner alone; the latch runs at the filter's levels
+       (reference CM 0.75 V, OUT CM 0.80 V and +-50 mV, codes 0 and 63)
+     - ``make latch``, ``make clk``, ``make ref`` at tt, ss_cold and ff_hot (doc/design-notes.md, Latch, with the
+       runs named); the crossing runs (doc/design-notes.md, Crossings)
+     - Closed: the three benches at tt, ss_cold and ff_hot on commit 06ad9ee gave the figures of doc/design-notes.md, Latch; at 1.14 V and 1.26 V they read as the table did. The supply override is gone from every deck
+   * - R16
+     - medium
+     - The leaf schematics have no wires: typed out of SPICE and Python by a general converter, with a banner
+       "edit those, not this file"; the README called three hand-drawn
+     - The converters and their inputs removed (xschem/source/, xschem/amp_schematics.py, amp_sizes.json) with the
+       banners; the .sch files are the source, edited as xschem files; the README calls hand-written only
+       sieve_tg. The amplifier with its trim is redrawn with wires as the LVS reference in release 2, part 2
+     - reading the tree: no converter, no banner (the commit that removed them)
+     - Closed for the sources; the wired amplifier schematic is release 2, part 2
+   * - R17
+     - low
+     - Figures from scratch scripts or unnamed runs: the latch's five mismatch seeds, the network centring with
+       ideal clocks, R4's 0.18 us, the amplifier's gain, HD3 and currents in the README
+     - Each figure names its run (bench, corner, commit) or is dropped; the latch's mismatch became ``make
+       amp-mismatch``
+     - reading the README and the design notes
+     - Closed for the README and doc/design-notes.md: the amplifier's figures come from ``make amp-gain`` at tt on commit 06ad9ee, the latch's mismatch from ``make amp-mismatch``, the centring's scratch figures are dropped; R4's 0.1 % settling time now names its run (row R4), and doc/review.md gave way to this table
+   * - R18
+     - low
+     - Review of the latch change (preamplifier, isolation switches, local timing): found sound; the temperature
+       ends waited for R15
+     - None beyond R15
+     - latch_decide at the three corners after R15 (doc/design-notes.md, Latch)
+     - Closed with R15
+   * - R19
+     - high
+     - The trim range is -9 % to +14 % of k against the plan's +-16 %, with no stated need
+     - The range must cover the corner spread plus 4 sigma of the gain's and the latch's mismatch, with 2 % to
+       spare at each end
+     - ``make amp-mismatch``: amp_gain with 30 samples and latch_decide with 10 at ss_cold and ff_hot, judged by
+       measure/trim_range.py (doc/design-notes.md, Trim range)
+     - Open, in signoff/pending (trim_range): ``make amp-mismatch`` on commit 06ad9ee leaves -4.0 % at code 0 (ss_cold) and -3.1 % at code 63 (ff_hot); the latch's offset sigma, 4.3 to 4.6 mV, must come down to 2.4 mV (doc/design-notes.md, Trim range)
+   * - R20
+     - high
+     - A clean-clone CI run took 12,400 CPU-s on 8 cores (19,000 with two benches beside it): a 2-core machine
+       would end at its 120 min limit
+     - Shorter whole-filter runs (xtrtol, a 1 ns maximum step, the pulse 50 periods after DONE with the
+       calibration's decay fitted and removed); the README records the CPU total with the wall time
+     - ``.ci/run`` under ``time`` on a clean clone (README, Run times)
+     - Closed: the clean-clone CI run of commit 06ad9ee took 9,967 CPU-seconds (user 9,918 s, system 48 s) and 24 min 50 s on 8 cores, inside 12,000 s; above the 8,000 s aim, since the whole-filter runs use xtrtol 1 (doc/design-notes.md, Simulation time)

@@ -25,32 +25,36 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, kit devices, estimated wire and plate
-loads), simulated in ngspice with the calibration logic in Icarus. All are from one run of `.ci/run` on a clean
-clone of commit 58e86fb with an empty HOME (its spec/table.md and spec/values.csv, and each run's post.log), except
-the noise estimate, which the same bench gave unchanged (67.743 uV) after its operating point was given a DC path at
-node 2 (`signoff sim signoff/sieve.toml noise --corner tt`).
+loads), simulated in ngspice with the calibration logic in Icarus, at the corner's process, supply and temperature.
+All are from one run of `.ci/run` on a clean clone of commit 06ad9ee with an empty HOME (its spec/table.md and each
+run's post.log and run.log).
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.9973 | 1.0094 | 0.9910 | 0.9942 to 0.9976 (tt), 1.0072 to 1.0092 (ss_cold), 0.9851 to 0.9890 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.103 | -0.315 | -0.082 | -0.371 to -0.107 |
-| Attenuation at 6 MHz (dB) | at least 26 | 28.99 | 29.00 | 28.97 | 28.96 to 29.00 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 109 | 108 | 110 | 54.2 to 74.7 (tt), 54.4 to 82.5 (ss_cold), 53.9 to 68.2 (ff_hot); the nominal runs are symmetric |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -59.26 | | | |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.9968 | 1.0051 | 0.9889 | 0.9907 to 0.9971 (tt), 1.0015 to 1.0075 (ss_cold), 0.9829 to 0.9892 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.340 | -0.095 | -0.372 to -0.096 |
+| Attenuation at 6 MHz (dB) | at least 26 | 29.00 | 29.00 | 28.97 | 28.96 to 29.00 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 109 | 108 | 110 | 53.8 to 75.2 (tt), 53.7 to 75.2 (ss_cold), 53.6 to 68.5 (ff_hot); the nominal runs are symmetric |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.05 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded) | at most 0.83 | 0.450 | 0.345 | 0.560 | 0.343 to 0.567 |
-| Step overshoot (%) | at most 20 | 2.23 | 2.47 | 2.08 | 1.99 to 2.47 |
-| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.057, 0.080 | 0.064, 0.090 | 0.050, 0.071 | |
-| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 67.7 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.31 | +1.20 | -2.17 | |
-| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9973 | | 0.9878 | |
+| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.492 to 0.501 (tt) |
+| Step overshoot (%) | at most 20 | 2.22 | 2.38 | 2.05 | 1.95 to 2.43 |
+| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.088, 0.124 | 0.103, 0.141 | 0.075, 0.109 | |
+| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 69.5 | | | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.32 | +1.37 | -2.29 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9939 | | 0.9889 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
-The trim codes found were 31 to 33 at tt, 31 to 32 at ss_cold and 34 to 36 at ff_hot. The amplifier alone
-(`make amp-gain`) gives G = 0.972 at code 32 at tt, 0.868 at code 0 and 1.103 at code 63; HD3 -65.3 dB at full scale;
-output CM 0.80 V; 391 uA with its trim DAC and 34 uA of bias. The supply current row is measured with the logic
-in Icarus, which draws nothing there.
+The trim codes found were 30 to 33 at tt, 28 to 31 at ss_cold and 34 to 37 at ff_hot. The bias reaches 0.1 % of its
+final current within 0.264 us at every corner and both temperatures (startup bench, settle_0p1_us). The blocks at
+the crossings of the specification's ranges are in doc/design-notes.md, Crossings.
+
+The amplifier alone (`make amp-gain`, i.e. `signoff sim signoff/sieve.toml amp_gain --corner tt`, nominal, on the
+tree of commit 06ad9ee) gives G = 0.9717 at code 32 at tt, 0.8788 at code 0 and 1.0994 at code 63 (-9.4 % and
++13.4 % of k), a largest step of 0.527 % of G, HD3 -77.4 dB at full scale, an output CM of 0.806 V, and 469 uA with
+its trim DAC and 37 uA of bias. The supply current row is measured with the logic in Icarus, which draws nothing
+there.
 
 ## Using it
 
@@ -60,19 +64,23 @@ Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off too
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, compiles the logic, and runs the whole filter at typical (the response bench), printing its figures |
+| `make` | Netlists the leaf cells, compiles the logic, and runs the whole filter at typical once, with no mismatch sample (the response bench, `--samples 0`), printing its figures |
+| `make mismatch` | The response bench at typical with the rows' mismatch samples |
 | `make test` | What CI runs: the measurement and logic tests, then `signoff run signoff/sieve.toml` over every corner and mismatch sample, after printing `signoff/pending` |
-| `make amp-headroom`, `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
+| `make amp-headroom` | Review case R14: the amplifier's current-source margins over the input CM window, at ss_cold and at the passives-against-transistors crossing |
+| `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs; outside CI |
+| `make crossings` | Each block's shortest bench once at ss_cold and at the three crossings of `crossings/crossings.toml`; outside CI |
+| `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
 
 ## Ports
 
 | Port | Direction | Function and level |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V; VSS is the substrate |
-| INP, INN | in | CM 0.75 V, full scale 400 mVpp differential; driven from 1 kOhm with 0.2 pF |
+| INP, INN | in | CM 0.75 +- 0.03 V, full scale 400 mVpp differential; driven from 1 kOhm with 0.2 pF |
 | OUTP, OUTN | out | valid at the fall of PHI1; CM 0.80 V; load 0.5 pF each |
 | PHI1, PHI2 | in | two non-overlapping phases: period 25.0 ns, each high 11.5 ns, gaps 1.0 ns at the 50 % points |
-| VREFP, VREFN | in | calibration reference: the input CM +- 100 mV (200 mV differential), through 500 Ohm |
+| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm |
 | RSTN | in | active low; may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V; the search starts then, behind a two-flop synchroniser |
 | TRIM_OVR, TRIM_IN[5:0] | in | with TRIM_OVR high the search is skipped, the trim is TRIM_IN and DONE is high; when TRIM_OVR falls, DONE clears and a full search runs |
 | DONE, SAT | out | DONE is high once the trim is set, until RSTN falls; SAT is high if either pass ended on code 0 or 63 |
@@ -96,15 +104,14 @@ d_cosim and draws no current there.
 
 ## Run times
 
-The clean-clone run of `.ci/run` for commit 58e86fb took 2306 s (38 min 26 s) on this machine's eight cores, 2284 s
-of it in `signoff run`; the one for commit 38e7b41 (the noise bench's DC path at node 2 and these docs) took 1778 s
-(29 min 38 s) and gave the same figures. Its whole-filter runs went eight side by side: a response run (9.8 us simulated: supply
-ramp, calibration, recovery, 80 samples of the pulse response, the supply tone) took 718 to 772 s of wall time each
-(from its deck's to its record's time stamp), three waves of them in all, then the slow-supply, untrimmed, THD,
-noise and start-up runs and the logic testbench. One response run at tt with four other runs beside it took 657 s.
-The first release's runs took 13 min alone and about 40 min eight side by side; doc/design-notes.md, "Simulation
-time", says what changed. The specification's five samples a corner take 15 of the 18 response runs; each further
-sample a corner adds three runs, about 5 min on eight cores.
+The clean-clone run of `.ci/run` for commit 06ad9ee, with an empty HOME, took 1490 s of wall time (24 min 50 s)
+and 9,967 CPU-seconds (user 9,918 s, system 48 s, from `time`) on this machine's 8 cores; `signoff run` took 1466 s
+of it. For its first 6 minutes one latch_decide run of 309 CPU-seconds, not counted above, ran beside it. On a
+2-core machine the same CPU total is about 83 min of wall time, inside the 120 min that CI is given (review case
+R20), but above the aim of 8,000 CPU-seconds: the whole-filter runs went back to xtrtol 1 after xtrtol 5 stopped two
+of 28 runs (doc/design-notes.md, Simulation time). The 18 response runs, the three untrimmed runs, the two
+slow-supply runs and the THD run went eight side by side. doc/design-notes.md, "Simulation time", says what was
+shortened and what each step saved; no corner, sample or row was dropped.
 
 ## Files
 
@@ -116,13 +123,16 @@ sample a corner adds three runs, about 5 min on eight cores.
 | `benches/` | ngspice decks: the filter benches behind the rows and one bench for each block |
 | `measure/` | Python scripts that turn the benches' records into figures |
 | `tests/` | pytest tests of the measurement scripts, the logic testbench, and test inputs in `tests/cases/` |
-| `signoff/` | `sieve.toml` (benches and cells), `sieve.limits.toml` (the specification's limits, a locked copy) and `pending` (every open item) |
-| `doc/` | design notes and the review table |
+| `signoff/` | `sieve.toml` (benches and cells), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
+| `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
+| `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R20, each with its fix, the run that closes it and its state) |
 
 ## Status
 
-This is the first release: the whole filter on transistors, calibrating and filtering at typical, with every
-transistor row measured at the three corners. What is not met or not built yet stands in `signoff/pending`, which
-CI prints before the sign-off verdict: the real-number model, the self-checking bench around it, the logic through
-the OpenROAD flow, the amplifier's layout with its own configuration of kind analog, the planted faults, and the
-datasheet.
+Release 2, part 1: the whole filter on transistors with the second design review's repairs (doc/design_review.rst),
+every row of the specification measured at the three corners with five mismatch samples each, and the blocks run at
+the crossings of the specification's ranges (doc/design-notes.md, Crossings). What is not met or not built yet
+stands in `signoff/pending`, which CI prints before the sign-off verdict: the trim range against the latch's
+offset (review case R19), the latch's common-mode offset with mismatch, two budgets at the ff_hot_low crossing, the
+real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the amplifier's layout
+with its own configuration of kind analog, the planted faults, and the datasheet.

@@ -17,22 +17,124 @@ ss_cold. **Cause.** The output is the input less the level shifter's VGS plus th
 shifter's own current source needed margin too. **Fix.** The level shifter is loaded by an rppd resistor, M6 is
 narrow, and M2 and M4 are wide. The output CM is 0.80 V.
 
+**Symptom (review case R14).** The input CM window was +-5 mV: at ss_cold the tails and trim units kept their 0.1 V
+only from 0.745 to 0.755 V, found at res wcs alone, and the port table gave no tolerance. **Cause.** The tails
+(M3, 32/3 um), the trim units (1.6/3 um), the bias mirror and the follower's sources (M4, 80/0.5 um) ran with
+saturation voltages that used up what the pair's source node leaves them; each mV of input CM is a mV of it.
+**Fix.** Wider current sources at the same currents: M4 160/0.5 um (8 fingers), M3 80/3 um (25 fingers, the fixed
+tail worth 25 trim units), MB and MBP 48/3 um (15 fingers), MDP 20/0.5 um, the trim unit 3.2/3 um. amp_headroom now
+shifts the input and the reference CM together by -0.03, 0 and +0.03 V around 0.75 V, at codes 0 and 63, with the
+inputs at CM +-0.1 V and at +-Vcal, and prints the least margin at the centre and at the ends; the limits are 0.1 V
+and 0.05 V. `make crossings` on the tree of commit 06ad9ee (amp_headroom at each corner, nominal):
+
+| Corner | margin_center (V) | margin_ends (V) | failures |
+|---|---|---|---|
+| ss_cold | 0.1129 | 0.0871 | 0 |
+| ss_cold_pbcs (ss, 1.14 V, -40 C, res and cap bcs) | 0.1033 | 0.0775 | 0 |
+| ff_hot_low (ff, 1.14 V, 85 C, passives bcs) | 0.0754 | 0.0546 | 4 |
+| ff_hot_pwcs (ff, 1.26 V, 85 C, res and cap wcs) | 0.1800 | 0.1585 | 0 |
+
+The window holds where review case R14 asks for it, ss_cold and ss_cold_pbcs. At ff_hot_low every source is in
+saturation, and the window's ends keep 0.055 V, but the follower's sources M4P and M4N keep 0.075 to 0.091 V at the
+centre at code 0 with the output high (+Vcal, and CM + 0.1 V): at 1.14 V and 85 C a hot PMOS needs more VSD for its
+174 uA. That case is listed in signoff/pending (crossing_ff_hot_low); mending it means a wider M4 again, with more
+capacitance at OUT, a recentred network and every row rerun; it waits for the drawn amplifier of release 2, part 2.
+
 ## Amplifier linearity
 
 **Symptom.** HD3 of -37 to -50 dB at full scale. **Cause.** The lightly degenerated pair compressed strongly on its
 own. **Fix.** RDEG and the ratio of pair to follower current are set so that the pair's compression cancels the
-follower's expansion: HD3 -65.3 dB at tt (amp_gain bench, 400 mVpp differential at 100 kHz).
+follower's expansion (amp_gain bench, 400 mVpp differential at 100 kHz). With the current sources of review case
+R14, HD3 reads -77.4 dB at tt (`signoff sim signoff/sieve.toml amp_gain --corner tt --samples 0`, tree of commit
+06ad9ee) and -74.1 dB at ss_cold (Crossings).
 
 **Symptom.** Headroom failed at code 63 with both inputs at CM - 0.1 V (0.09 V). **Cause.** Only differential
 inputs had been swept. **Fix.** The pair is 52 um wide, for a lower VGS.
 
 ## Trim range
 
-**Symptom.** Codes 0 and 63 reach -9 % to +14 % of k at ss_cold and ff_hot, short of the architecture's +-16 %.
-**Cause.** The trim adds tail current, which also takes current from the follower, so G rises faster and faster
-with the code. A range of +-18 % was reached, but the top steps were then 0.75 % of G, beyond the 0.55 % LSB limit.
-**Fix.** None yet: the range is traded for the step size. The untrimmed gain spread over the three corners is
--1.3 % to +1.0 % at code 32 (amp_gain), so the range covers corners and a mismatch offset of several percent.
+**Symptom.** Codes 0 and 63 reach -9 % to +14 % of k at ss_cold and ff_hot, short of the architecture's +-16 %
+(first release, amp_gain at both corners). **Cause.** The trim adds tail current, which also takes current from the
+follower, so G rises faster and faster with the code. A range of +-18 % was reached, but the top steps were then
+0.75 % of G, beyond the 0.55 % LSB limit. **Fix.** None then: the range was traded for the step size.
+
+**Symptom (review case R19).** No stated need stood behind the range. The need is the corner spread plus 4 sigma of
+the gain's and the latch's mismatch, with 2 % to spare at each end: each calibration pass decides G against
+k(1 + offset/kcal), and although the two POL passes average the latch's offset out, each pass must find its code
+inside the range. `make amp-mismatch` on the tree of commit 06ad9ee (amp_gain with 30 samples and latch_decide
+with 10 at ss_cold and ff_hot, fixed seeds; measure/trim_range.py on their logs) read:
+
+| | ss_cold | ff_hot |
+|---|---|---|
+| code 0, G/k - 1: mean, sigma, least to most (%) | -8.149, 0.262, -8.685 to -7.613 | -10.766, 0.188, -11.107 to -10.385 |
+| code 63, G/k - 1: mean, sigma, least to most (%) | +13.890, 1.090, +11.731 to +16.102 | +11.441, 0.714, +10.015 to +12.829 |
+| G at code 32: mean, sigma | 0.98148, 0.00472 | 0.95592, 0.00326 |
+| largest LSB of any sample (%) | 0.566 | 0.556 |
+| latch offset: sigma (mV), against kcal (mV), in % of kcal | 4.345, 190.6, 2.280 | 4.619, 191.2, 2.416 |
+| margin left at code 0 and at code 63 (%) | -4.018, -1.590 | -1.651, -3.080 |
+
+**Cause.** The latch's offset, not the gain's spread, sets the need: 4 sigma of it is 9.1 % to 9.7 % of k, against
+0.8 % to 1.0 % (code 0) and 2.9 % to 4.4 % (code 63) for the gain. Its sigma is about 1.7 times what the review estimated from five
+seeds at tt (2.6 mV). By the kit's mismatch parameters (3.9 mV um of threshold per lv NMOS) the preamplifier's
+8/0.5 um pair gives 2.8 mV, and the StrongARM's pairs (input 2/0.13 um: 10.8 mV; cross-coupled 2/0.2 um), divided by
+the preamplifier's gain of about 5, add some 2.5 mV in quadrature; the plates' share of the preamplifier's gate capacitance
+scales both up by about 15 %. Moving the range does not help: the shortfall stands at both ends. More degeneration
+(RDEG 13 to 14 um, ss_cold nominal amp_gain) moved code 0 by 0.78 % but code 63 by -2.09 %, a narrower span; a wider
+span breaks the 0.55 % LSB limit (first entry). A few samples' largest LSB is already 0.556 % and 0.566 %, against
+0.511 % and 0.522 % nominal (DAC mismatch).
+**Fix.** Not made in this release. With the present range, a latch offset sigma of at most 2.4 mV (1.27 % of kcal)
+meets the need at all four ends (ss_cold code 0 decides): about 1.8 times lower. Larger preamplifier and StrongARM
+pairs with larger sampling capacitors (each fourfold area halves its share), or an offset stored on the
+preamplifier's output in P2, would reach it; either is a new latch, to be rerun at the three corners and the
+crossings. A first try at such a latch failed: the preamplifier's pair at 32/1 um (eight times the area), its
+loads at 86 kOhm (gain about 10), the sampling capacitors at 450 fF with their switches three times as wide, and
+the StrongARM's pairs at four times the area, read a residue of -0.42 % at ss_cold, and missed the decisions of the
+first cycles after the start (4 wrong of 25, one decision 51 ns late; `signoff sim signoff/sieve.toml latch_decide
+--corner ss_cold --samples 0` on a copy of commit 06ad9ee with that latch). It was not pursued in this release, and
+its offset was not measured. With the range widened (first entry), the degeneration changed (above) and this
+latch, three attempts stand recorded; signoff/pending keeps trim_range with the figures of the table.
+
+**Symptom.** In the same run, 6 of the 10 ff_hot samples decided the +-0.5 mV steps around their threshold wrongly
+at OUT CM 0.85 V (2 of 25 decisions each), and the decision time could not be measured there (the sign-off tool
+marked those runs failed; their offset and residue, which the search at OUT CM 0.80 V gives, were read). No ss_cold
+sample did. **Cause.** With mismatch the threshold moves with the common mode: more than 0.5 mV for 50 mV at ff_hot.
+The nominal latch is symmetric and has no such shift. In the filter both passes decide at the same OUT CM, so the
+shift is part of the offset that they cancel; the bench's +-0.5 mV test is a nominal one. **Fix.** None; listed in
+signoff/pending (latch_cm_offset) beside trim_range, since a latch with less offset would be judged by the same test.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench, nominal, at ss_cold and at the three crossings of the
+specification's ranges that the sign-off corners leave out (crossings/crossings.toml): ff_hot_low (ff, 1.14 V,
+85 C, passives bcs), ss_cold_pbcs (ss, 1.14 V, -40 C, res and cap bcs) and ff_hot_pwcs (ff, 1.26 V, 85 C, res and
+cap wcs). The run on the tree of commit 06ad9ee; its first response runs were made at xtrtol 5, and the
+response bench was run again at xtrtol 1, the committed setting, at all four corners (a copy of the tree for
+ff_hot_low, a clone of commit 06ad9ee for the other three), whose figures are the ones given:
+
+| Bench: figure | ss_cold | ff_hot_low | ss_cold_pbcs | ff_hot_pwcs |
+|---|---|---|---|---|
+| amp_headroom: least margin at the window's centre, at its ends (V); failures | 0.113, 0.087; 0 | 0.075, 0.055; 4 | 0.103, 0.078; 0 | 0.180, 0.159; 0 |
+| amp_gain: G at code 32 | 0.9833 | 0.9731 | 0.9910 | 0.9511 |
+| amp_gain: codes 0 and 63, G/k - 1 (%) | -8.05, +14.26 | -10.38, +16.03 | -7.96, +16.00 | -10.67, +10.17 |
+| amp_gain: largest LSB (% of G); HD3 (dB) | 0.511; -74.1 | 0.636; -90.8 | 0.541; -75.8 | 0.496; -89.2 |
+| amp_gain: amplifier, trim and bias current (uA) | 347 | 531 | 413 | 513 |
+| latch_decide: residue (%); worst decision after PHI1 falls (ns); wrong decisions | -0.0298; 0.95; 0 | -0.0027; 0.61; 0 | -0.0165; 0.96; 0 | -0.0001; 0.51; 0 |
+| clk_phases: non-overlap at 10 % and 90 % (ns); current (uA) | 0.71; 46.3 | 0.80; 47.1 | 0.71; 46.3 | 0.82; 52.2 |
+| ref_ladder: k; worst tap (kOhm); swap errors | 0.9697; 1.36; 0 | 0.9697; 0.60; 0 | 0.9697; 1.34; 0 | 0.9697; 0.57; 0 |
+| startup: bias within 2 % at -40 C, 85 C (us) | 0.103, 0.141 | 0.081, 0.116 | 0.089, 0.125 | 0.086, 0.122 |
+| response: trim code; fc (MHz) | 29; 1.0051 | 32; 0.98998 | 28; 1.0016 | 38; 0.99566 |
+| response: passband (dB); attenuation at 6 MHz (dB); overshoot (%) | -0.340; 29.00; 2.38 | -0.052; 29.01; 2.10 | -0.182; 28.94; 2.25 | -0.131; 29.03; 2.23 |
+| response: supply current (mA); supply rejection (dB) | 0.377; 108.1 | 0.556; 96.0 | 0.445; 109.0 | 0.525; 108.7 |
+
+Every block works at every crossing, and the filter meets its rows at each. Two figures miss their budget at
+ff_hot_low, where the fast devices run hot at the low supply: the headroom of the follower's sources M4 at the
+window's centre (0.075 V against 0.1 V; see Amplifier headroom) and the trim's largest LSB (0.636 % of G against
+0.55 %: the fast, hot pair's gain rises more steeply with its tail current). Both are listed in signoff/pending
+(crossing_ff_hot_low). At ff_hot_pwcs code 63 reaches only +10.2 %, less than at ff_hot; the trim range's shortfall
+(Trim range) is larger there.
+
+**Symptom.** The first crossing run's response at ff_hot_low stopped with "timestep too small" at 1.138 us. **Cause
+and fix.** See Simulation time: xtrtol 1.
 
 ## Bench mechanics
 
@@ -47,6 +149,12 @@ with the code. A range of +-18 % was reached, but the top steps were then 0.75 %
 - The start-up bench had its own `.temp`, so the sign-off tool refused it at -40 C and 85 C. The deck takes the
   temperature from the tool.
 
+- The block and filter benches at ss_cold and ff_hot ran at 1.2 V, not at the corner's 1.14 V and 1.26 V. Each deck
+  set its own `.param vdd=1.2` (and its own `.lib` choice) below the header that the sign-off tool writes with the
+  corner's supply, and ngspice keeps the last definition of a parameter. The decks now take the supply, the
+  temperature and the models from the corner alone; every figure at ss_cold and ff_hot in these notes and the README
+  from before this change was at 1.2 V, and the runs behind the tables were repeated (see each table's run).
+
 ## Transmission gates
 
 **Symptom.** A 2/4 um gate had 16 kOhm at 0.55 V and 7 kOhm at 0.65 V at ss_cold (1.14 V, -40 C), against 2.1 kOhm
@@ -55,14 +163,14 @@ moves charge between about 0.25 and 0.34 pF in series, so 2.4 kOhm at 0.65 V giv
 
 ## Capacitor centring
 
-**Symptom.** With the capacitors of the ideal design, less estimated parasitics, the network read 1.093 MHz with an
-ideal gain stage, and 1.043 MHz with the amplifier at code 32 (tt). **Cause.** C4 had given up 136 fF for an
-amplifier input that an ideal stage lacks, and the switch junctions and plate parasitics add to C1 and C3 unevenly.
-**Fix.** C1 and C3 were scaled from 0.332 to 0.311 pF in two steps, to 1.0008 MHz at tt with the amplifier at code
-32 (network bench in a scratch folder: the switches, capacitors and amplifier, with ideal clock sources), and to
-0.308 pF after the first whole-filter run read 1.0058 MHz after calibration. The final netlists read 0.9975 MHz
-after calibration at tt (signoff sim of the response bench). C5 grew by
-22 fF for the amplifier's gate-drain overlap to the opposite output.
+**Symptom.** With the capacitors of the ideal design, less estimated parasitics, the network read several per cent
+above 1 MHz, with an ideal gain stage and with the amplifier at code 32 (tt). **Cause.** C4 had given up 136 fF for
+an amplifier input that an ideal stage lacks, and the switch junctions and plate parasitics add to C1 and C3
+unevenly. **Fix.** C1 and C3 were scaled from 0.332 to 0.311 pF in two steps, and to 0.308 pF after the first
+whole-filter run read 1.0058 MHz after calibration; C5 grew by 22 fF for the amplifier's gate-drain overlap to the
+opposite output. The steps were taken on a network bench with ideal clock sources in a scratch folder, which was not
+kept, so its figures are not given here (review case R17); the cutoff the filter now reads after calibration stands
+in the README's Results, with its run.
 
 ## Calibration logic
 
@@ -170,6 +278,42 @@ waited 100 periods after DONE for the calibration's +-Vcal to die away before th
 - With both, the response bench at tt read 0.99692 MHz, -0.100 dB, 28.996 dB, 2.23 % and 108.7 dB, code 32, in
   369 CPU-seconds with seven other runs beside it (signoff sim at tt, the tree of this change).
 
+**Symptom.** With the resized amplifier (review case R14) and the supply at the corner's 1.14 V, the response bench
+at ss_cold stopped with "timestep too small" at 1.138 us, in the search (`signoff sim signoff/sieve.toml response
+--corner ss_cold --samples 0`, xtrtol 7). **Cause.** xtrtol 7 lets the truncation-error control take steps that the
+latch's decision and the logic's bridges then cannot follow at the slow, cold corner. **Fix.** xtrtol 5. Copies of
+the tree with the R14 sizes, the ss_cold nominal run, four side by side with four other runs on eight cores:
+
+| Transient (gear, reltol 1e-4, 1 ns maximum step) | CPU (s) | trim code | fc (MHz) | passband (dB) |
+|---|---|---|---|---|
+| chgtol 3e-13, xtrtol 7 | stopped at 1.138 us | | | |
+| chgtol 1e-13, xtrtol 7 | 990 | 29 | 1.0050 | -0.331 |
+| chgtol 3e-13, xtrtol 3 | 901 | 30 | 1.0078 | -0.309 |
+| chgtol 3e-13, xtrtol 5 | 838 | 29 | 1.0050 | -0.335 |
+
+The benches with the logic in them used xtrtol 5 from then on.
+
+**Symptom.** With xtrtol 5, two of 28 whole-filter runs stopped with "timestep too small" at a PHI1 fall in the
+search: sample 1 at tt at 1.588 us (the sign-off run of the R14 tree, `signoff run signoff/sieve.toml`, in which
+every other run met its rows) and the nominal run at ff_hot_low at 1.138 us (`make crossings`). **Cause.** The
+same event as above: the logic's clock crosses its bridge and the latch decides there, and a trtol above 1 lets the
+step control take a step that the event then cannot be resolved from. Which run it hits depends on the last digits
+of the waveforms, so no value above 1 can be shown safe by a few runs. **Fix.** xtrtol 1, the value that ngspice
+itself takes for a deck with XSPICE devices, kept with the 1 ns maximum step. Both stopped runs passed with it,
+and with xtrtol 3 and with chgtol 1e-13 at xtrtol 5 as well (copies of the tree, four to eleven runs side by side
+on eight cores):
+
+| Run | xtrtol 1 | xtrtol 3 | xtrtol 5, chgtol 1e-13 |
+|---|---|---|---|
+| ff_hot_low nominal: CPU (s) | 455 | 343 | 403 |
+| ff_hot_low nominal: trim code, fc (MHz) | 32, 0.98998 | 31, 0.98677 | 32, 0.98991 |
+| tt sample 1: trim code, fc (MHz) | 33, 0.99714 | 32, 0.99414 | |
+| tt sample 2: trim code, fc (MHz) | 32, 0.99588 | 32, 0.99585 | |
+
+The last decision of the search differs by a code between settings in two of these runs: those samples sit within
+a fraction of an LSB of a decision threshold, and both codes are inside the rows. The benches with the logic in
+them use xtrtol 1; the CPU cost stands in the README's Run times.
+
 ## Latch
 
 **Symptom.** A StrongARM straight on the floating top plates decided -1 mV as +1 mV at tt, a residue (the part of
@@ -192,7 +336,9 @@ at a CM of 0.70 V. **Cause.** The clock, latch and ladder decks set their own `.
 refused them at -40 C and 85 C. **Fix.** The decks take their temperature from the corner. The latch bench runs at
 the filter's levels: the reference at CM 0.75 V, OUT at CM 0.80 V and 50 mV either side, and OUT at the amplifier's
 gain for codes 0 and 63 (0.91 and 1.14 of k), where every strobe must decide low and high. The ladder bench covers
-reference CMs of 0.72 to 0.78 V. Runs of `signoff sim` at each corner:
+reference CMs of 0.72 to 0.78 V. Runs of `signoff sim signoff/sieve.toml BENCH --corner C --samples 0`: tt on the
+tree of commit 81ff534, ss_cold (in `make crossings`) and ff_hot on the tree of commit 06ad9ee, with the corner's
+supply (see Bench mechanics), where the three benches read what they had read at 1.2 V to the digits shown:
 
 | Block bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
