@@ -161,7 +161,7 @@ bench at one corner on the tree of the commit that made the change.
        spare at each end
      - ``make amp-mismatch``: amp_gain with 30 samples and latch_decide with 10 at ss_cold and ff_hot, judged by
        measure/trim_range.py (doc/design-notes.md, Trim range)
-     - Open, in signoff/pending (trim_range): ``make amp-mismatch`` on commit 06ad9ee leaves -4.0 % at code 0 (ss_cold) and -3.1 % at code 63 (ff_hot); the latch's offset sigma, 4.3 to 4.6 mV, must come down to 2.4 mV (doc/design-notes.md, Trim range)
+     - Open, in signoff/pending (trim_range): ``make amp-mismatch`` on commit 06ad9ee leaves -4.0 % at code 0 (ss_cold) and -3.1 % at code 63 (ff_hot); the latch's offset sigma, 4.3 to 4.6 mV, must come down to 2.4 mV; larger latch pairs reached 3.1 mV over six samples (doc/design-notes.md, Trim range: three recorded attempts)
    * - R20
      - high
      - A clean-clone CI run took 12,400 CPU-s on 8 cores (19,000 with two benches beside it): a 2-core machine

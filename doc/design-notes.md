@@ -86,13 +86,31 @@ span breaks the 0.55 % LSB limit (first entry). A few samples' largest LSB is al
 meets the need at all four ends (ss_cold code 0 decides): about 1.8 times lower. Larger preamplifier and StrongARM
 pairs with larger sampling capacitors (each fourfold area halves its share), or an offset stored on the
 preamplifier's output in P2, would reach it; either is a new latch, to be rerun at the three corners and the
-crossings. A first try at such a latch failed: the preamplifier's pair at 32/1 um (eight times the area), its
-loads at 86 kOhm (gain about 10), the sampling capacitors at 450 fF with their switches three times as wide, and
-the StrongARM's pairs at four times the area, read a residue of -0.42 % at ss_cold, and missed the decisions of the
-first cycles after the start (4 wrong of 25, one decision 51 ns late; `signoff sim signoff/sieve.toml latch_decide
---corner ss_cold --samples 0` on a copy of commit 06ad9ee with that latch). It was not pursued in this release, and
-its offset was not measured. With the range widened (first entry), the degeneration changed (above) and this
-latch, three attempts stand recorded; signoff/pending keeps trim_range with the figures of the table.
+crossings. Tries at such a latch, each a copy of the tree of commit 06ad9ee with the latch's sizes changed as
+listed, run with `signoff sim signoff/sieve.toml latch_decide --corner ss_cold` (nominal with `--samples 0`;
+samples 1 to 6 with `--samples 6`, the same seeds as the first six of `make amp-mismatch`):
+
+| Latch at ss_cold | residue (%) | worst decision (ns) | wrong of 25 | offsets of samples 1 to 6 (mV); sigma |
+|---|---|---|---|---|
+| as built | -0.0298 | 0.95 | 0 | -1.89, 2.92, 0.16, -4.02, -1.95, 9.33; 4.81 |
+| A: StrongARM pairs at four times the area (input 4/0.26 um, cross-coupled 4/0.4 um, tail 4 um) | -0.0298 | 1.13 | 0 | |
+| C: preamplifier loads 86 kOhm (gain about 10) | -0.062 | 1.05 | 0 | |
+| E: sampling capacitors 450 fF, S1 and S2 two and three times as wide | -0.156 | 0.95 | 0 | |
+| B: E with the preamplifier pair at 32/1 um | -0.243 | 0.97 | 1 | |
+| D: A and B | -0.268 | 1.15 | 1 | |
+| A, B and C together | -0.42 | 51 (a missed cycle) | 4 | |
+| G: A with the preamplifier pair at 16/1 um | -0.0216 | 1.15 | 0 | -0.47, 2.09, -0.09, -2.95, -0.09, 6.38; 3.16 |
+| H: G and C | -0.063 to -0.078 (samples) | 1.21 (samples) | 0 | 0.05, 1.67, 1.02, -3.04, -0.76, 6.14; 3.07 |
+
+G and H take about a third off the offset, not the half needed: by the kit's figures each fourfold area halves a
+pair's share, but the larger preamplifier pair's gate capacitance (and its Miller part) takes a larger share of the
+150 fF plates' charge, and with the plates at 150 fF no pair size brings the preamplifier's own share below about
+2 mV. Larger plates spoil the residue (E): a likely cause, not checked, is that the bottom plates carry the 50 mV
+between OUT CM and the reference's CM to the ladder's taps every cycle, and the two taps' unequal resistance turns
+that charge into an error that flips with POL. The next latch wants its offset stored (the preamplifier
+auto-zeroed in P2) or the plates' common-mode step removed; neither was tried here. With the range widened (first
+entry), the degeneration changed (above) and these latches, three attempts stand recorded; signoff/pending keeps
+trim_range with the figures of the first table.
 
 **Symptom.** In the same run, 6 of the 10 ff_hot samples decided the +-0.5 mV steps around their threshold wrongly
 at OUT CM 0.85 V (2 of 25 decisions each), and the decision time could not be measured there (the sign-off tool
