@@ -169,4 +169,4 @@ bench at one corner on the tree of the commit that made the change.
      - Shorter whole-filter runs (xtrtol, a 1 ns maximum step, the pulse 50 periods after DONE with the
        calibration's decay fitted and removed); the README records the CPU total with the wall time
      - ``.ci/run`` under ``time`` on a clean clone (README, Run times)
-     - Open (signoff/pending, ci_cpu): clean-clone CI runs of the same circuits and benches took 9,967 CPU-seconds (commit 06ad9ee, 24 min 50 s) and 12,680 (commit d36b034, 30 min 16 s) on 8 cores, the second above 12,000; the whole-filter runs use xtrtol 1 (doc/design-notes.md, Simulation time; README, Run times)
+     - Open (signoff/pending, ci_cpu): clean-clone CI runs of the same circuits and benches took 9,967 CPU-seconds (commit 06ad9ee, 24 min 50 s), 12,680 (commit d36b034, 30 min 16 s) and 9,626 (commit e6e2627, 23 min 36 s) on 8 cores, the second above 12,000; the whole-filter runs use xtrtol 1 (doc/design-notes.md, Simulation time; README, Run times)

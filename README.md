@@ -104,19 +104,21 @@ d_cosim and draws no current there.
 
 ## Run times
 
-Two clean-clone runs of `.ci/run` with an empty HOME, on this machine's 8 cores, of the same circuits, benches and
+Three clean-clone runs of `.ci/run` with an empty HOME, on this machine's 8 cores, of the same circuits, benches and
 configuration (from `time`):
 
 | Run | Wall time | CPU (user plus system) | user, system |
 |---|---|---|---|
 | commit 06ad9ee | 1490 s (24 min 50 s) | 9,967 s | 9,918 s, 48 s |
 | commit d36b034 (documents, signoff/pending and the amp-mismatch target changed) | 1816 s (30 min 16 s) | 12,680 s | 12,618 s, 62 s |
+| commit e6e2627 (documents and signoff/pending changed) | 1416 s (23 min 36 s) | 9,626 s | 9,579 s, 48 s |
 
-`signoff run` took 1466 s and 1791 s of them. During the first 6 minutes of the first run, one latch_decide run of
-309 CPU-seconds (not counted above) ran beside it; nothing of the project ran beside the second. Every whole-filter
+`signoff run` took 1466 s, 1791 s and 1397 s of them. During the first 6 minutes of the first run, one latch_decide run of
+309 CPU-seconds (not counted above) ran beside it; nothing of the project ran beside the other two. Every whole-filter
 run took 20 % to 30 % longer in the second (from its deck's to its log's time stamp), with the same trim codes and
 figures: the same work, done more slowly by the machine. Review case R20 asks for at most 12,000 CPU-seconds: the
-first run meets it and the second does not, so it stands in `signoff/pending` (ci_cpu) with the second figure. On a
+first and third runs meet it and the second does not, so it stands in `signoff/pending` (ci_cpu) with the second
+figure. On a
 2-core machine 12,680 CPU-seconds are about 106 min of wall time, inside the 120 min that CI is given, with little
 to spare. The whole-filter runs went back to xtrtol 1 after xtrtol 5 stopped two of 28 runs (doc/design-notes.md,
 Simulation time), which costs about a third more per run. The 18 response runs, the three untrimmed runs, the two
@@ -144,6 +146,6 @@ every row of the specification measured at the three corners with five mismatch 
 the crossings of the specification's ranges (doc/design-notes.md, Crossings). What is not met or not built yet
 stands in `signoff/pending`, which CI prints before the sign-off verdict: the trim range against the latch's
 offset (review case R19), the latch's common-mode offset with mismatch, two budgets at the ff_hot_low crossing, CI's
-CPU total, above 12,000 s in one of two runs (review case R20), the
+CPU total, above 12,000 s in one of three runs (review case R20), the
 real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the amplifier's layout
 with its own configuration of kind analog, the planted faults, and the datasheet.

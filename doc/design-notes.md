@@ -332,9 +332,9 @@ The last decision of the search differs by a code between settings in two of the
 a fraction of an LSB of a decision threshold, and both codes are inside the rows. The benches with the logic in
 them use xtrtol 1; the CPU cost stands in the README's Run times.
 
-**Symptom.** Two clean-clone CI runs of the same circuits and benches, with the same figures, took 9,967 and 12,680
-CPU-seconds (README, Run times): the second is above the 12,000 of review case R20. **Cause.** Every whole-filter
-run took 20 % to 30 % longer in the second run, for the same work, so the CPU total moves with the machine's speed
+**Symptom.** Three clean-clone CI runs of the same circuits and benches, with the same figures, took 9,967, 12,680
+and 9,626 CPU-seconds (README, Run times): the second is above the 12,000 of review case R20. **Cause.** Every whole-filter
+run took 20 % to 30 % longer in the second run than in the first, for the same work, so the CPU total moves with the machine's speed
 by a quarter. At xtrtol 1 the total has no margin for that. **Fix.** None yet. The cheaper settings above either
 stopped runs (xtrtol 5 and 7) or have too few runs behind them (xtrtol 3, four runs). signoff/pending keeps ci_cpu
 with the higher figure. A next step is to simulate less around the calibration, which every whole-filter run repeats.
