@@ -81,7 +81,8 @@ the preamplifier's gain of about 5, add some 2.5 mV in quadrature; the plates' s
 scales both up by about 15 %. Moving the range does not help: the shortfall stands at both ends. More degeneration
 (RDEG 13 to 14 um, ss_cold nominal amp_gain) moved code 0 by 0.78 % but code 63 by -2.09 %, a narrower span; a wider
 span breaks the 0.55 % LSB limit (first entry). Eight of the 60 samples (5 at ss_cold, 3 at ff_hot) already have a largest LSB above 0.55 %, up to
-0.566 %, against 0.511 % and 0.522 % nominal (the DAC's mismatch).
+0.566 %; the means over the samples are 0.513 % (ss_cold) and 0.524 % (ff_hot), and the nominal ss_cold
+run reads 0.511 % (Crossings): the DAC's mismatch.
 **Fix.** Not made in this release. With the present range, a latch offset sigma of at most 2.4 mV (1.27 % of kcal)
 meets the need at all four ends (ss_cold code 0 decides): about 1.8 times lower. Larger preamplifier and StrongARM
 pairs with larger sampling capacitors (each fourfold area halves its share), or an offset stored on the
