@@ -11,7 +11,9 @@ Vsign SIGN COMMON SIN(0 -0.1 200k {sine_at})
 
 .control
 save v(outp) v(outn) v(phi1) v(vdd) v(done)
-* trtol as in the response bench (benches/pulse_tone.inc)
+* trtol 1 for the whole run, as in the response bench's search (benches/pulse_tone.inc). trtol 3 after DONE, as the
+* response bench takes it, moved THD from -79.05 to -76.95 dB at tt: the step control's error at 3 reaches the
+* harmonics (doc/design-notes.md, Simulation time)
 set xtrtol=1
 tran 0.1n 10.7u 0 1n
 set wr_singlescale

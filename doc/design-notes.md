@@ -340,6 +340,36 @@ by a quarter. At xtrtol 1 the total has no margin for that. **Fix.** None yet. T
 stopped runs (xtrtol 5 and 7) or have too few runs behind them (xtrtol 3, four runs). signoff/pending keeps ci_cpu
 with the higher figure. A next step is to simulate less around the calibration, which every whole-filter run repeats.
 
+**Symptom (the same).** Where does a whole-filter run spend its CPU? **Cause.** The response deck at tt on the tree of
+commit fce3552, stopped at 0.7, 3.75, 4.99 and 7.0 us by `stop when` and timed by `rusage` (one run, nothing else of the
+project running), spent 27 s before the reset's release, 196 s in the search (3.05 us, 64 s/us), 54 s waiting for the
+pulse, 97 s in the pulse response and 82 s in the supply tone: 456 s, of which 233 s after DONE at 44 to 53 s/us.
+After DONE the latch is off, the trim holds and the logic only counts on, so the events that stopped runs at a trtol
+above 1 (a latch decision while the logic's clock crosses its bridge) no longer occur; yet the whole run paid for
+trtol 1. **Fix.** The response, untrimmed and slow-ramp decks (benches/pulse_tone.inc) run at trtol 1 until DONE
+crosses 0.6 V, then `stop when` pauses the run, `set xtrtol=3` and `resume` go on from the same point. On the tree of
+this change, nominal runs (`signoff sim signoff/sieve.toml BENCH --corner C --samples 0`), against the CI run of
+commit e6e2627 (which was all at trtol 1):
+
+| Run | trtol after DONE | time (s) | trim code | figures |
+|---|---|---|---|---|
+| response tt, CI run of e6e2627 | 1 | 435 | 32 | 0.99684 MHz, -0.1000 dB, 28.996 dB, 108.71 dB |
+| response tt, two side by side | 7 | 328 | 32 | 0.99660 MHz, -0.0983 dB, 28.999 dB, 108.69 dB |
+| response tt, two side by side | 3 | 344 | 32 | 0.99675 MHz, -0.0996 dB, 28.997 dB, 108.70 dB |
+| response ss_cold, CI run of e6e2627 / this change | 1 / 3 | 448 / 393 | 29 / 29 | 1.0051 / 1.0049 MHz, -0.340 / -0.336 dB, 108.12 / 108.11 dB |
+| response ff_hot, CI run of e6e2627 / this change | 1 / 3 | 430 / 356 | 36 / 36 | 0.98890 / 0.98879 MHz, -0.0950 / -0.0934 dB, 110.01 / 109.99 dB |
+| slow_ramp tt, CI run of e6e2627 / this change | 1 / 3 | 392 / 310 | 31 / 31 | 0.99391 / 0.99385 MHz |
+| untrimmed tt, CI run of e6e2627 / this change | 1 / 3 | 199 / 143 | 32 / 32 | fc error -0.322 / -0.313 % |
+| thd tt, CI run of e6e2627 / this change | 1 / 3 | 554 / not read | | -79.05 / -76.95 dB |
+
+The times are from each deck's time stamp to its log's; the CI runs went eight side by side, the runs of this change
+five side by side with up to fourteen latch runs beside them (a load of about 12 on eight cores), so they compare
+only roughly; the two tt runs at 3 and 7 had only each other beside them and took a quarter less than the CI run's.
+Every figure moved by at most 0.03 % in fc and 0.005 dB in gain, and no trim code moved. THD moved by 2.1 dB: the
+step control's error at trtol 3 reaches the harmonics at -79 dB, so the THD deck stays at trtol 1 throughout (one
+run, tt only). trtol 3 rather than 7 keeps a margin against the event that stopped runs: after DONE the logic's
+clock still crosses its bridge every period.
+
 ## Latch
 
 **Symptom.** A StrongARM straight on the floating top plates decided -1 mV as +1 mV at tt, a residue (the part of
