@@ -360,7 +360,7 @@ commit e6e2627 (which was all at trtol 1):
 | response ff_hot, CI run of e6e2627 / this change | 1 / 3 | 430 / 356 | 36 / 36 | 0.98890 / 0.98879 MHz, -0.0950 / -0.0934 dB, 110.01 / 109.99 dB |
 | slow_ramp tt, CI run of e6e2627 / this change | 1 / 3 | 392 / 310 | 31 / 31 | 0.99391 / 0.99385 MHz |
 | untrimmed tt, CI run of e6e2627 / this change | 1 / 3 | 199 / 143 | 32 / 32 | fc error -0.322 / -0.313 % |
-| thd tt, CI run of e6e2627 / this change | 1 / 3 | 554 / not read | | -79.05 / -76.95 dB |
+| thd tt, CI run of e6e2627 / a copy with trtol 3 after DONE | 1 / 3 | 554 / 486 | | -79.05 / -76.95 dB |
 
 The times are from each deck's time stamp to its log's; the CI runs went eight side by side, the runs of this change
 five side by side with up to fourteen latch runs beside them (a load of about 12 on eight cores), so they compare
