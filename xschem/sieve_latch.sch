@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sieve_latch: sampled-capacitor subtraction, preamplifier, StrongARM with hold latch} 0 -320 0 0 0.5 0.5 {}
+T {sieve_latch: sampled-capacitor subtraction, preamplifier with input offset storage, StrongARM with hold latch} 0 -320 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -400 -240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -210 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -180 0 0 {name=p3 lab=OUTP}
@@ -94,56 +94,15 @@ T {S2 PMOS 16u; opens after the top plate} 210 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2220 0 0 {name=PTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 2250 0 1 {name=l45 lab=topp}
 C {devices/lab_pin.sym} 40 2220 0 0 {name=l46 lab=x}
-C {devices/lab_pin.sym} 80 2190 0 1 {name=l47 lab=vb}
+C {devices/lab_pin.sym} 80 2190 0 1 {name=l47 lab=pa1}
 C {devices/lab_pin.sym} 80 2220 0 1 {name=l48 lab=VDD}
-T {top reset 0.5u: small charge, its split is signal-dependent} 210 2200 0 0 0.2 0.2 {}
+T {offset storage: ties the top plate to its preamp drain in P2; 0.5u: small charge, its split is signal-dependent} 210 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2390 0 0 {name=PTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 2420 0 1 {name=l49 lab=topn}
 C {devices/lab_pin.sym} 40 2390 0 0 {name=l50 lab=x}
-C {devices/lab_pin.sym} 80 2360 0 1 {name=l51 lab=vb}
+C {devices/lab_pin.sym} 80 2360 0 1 {name=l51 lab=pa2}
 C {devices/lab_pin.sym} 80 2390 0 1 {name=l52 lab=VDD}
-T {top reset 0.5u: small charge, its split is signal-dependent} 210 2370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 2560 0 0 {name=PTE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 2590 0 1 {name=l53 lab=topp}
-C {devices/lab_pin.sym} 40 2560 0 0 {name=l54 lab=x}
-C {devices/lab_pin.sym} 80 2530 0 1 {name=l55 lab=topn}
-C {devices/lab_pin.sym} 80 2560 0 1 {name=l56 lab=VDD}
-T {top-plate equaliser, 0.5u} 210 2540 0 0 0.2 0.2 {}
-T {Top-plate bias} 520 -260 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 580 -160 0 0 {name=RTOP1 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -190 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 580 -130 0 1 {name=l58 lab=vb}
-T {bias divider unit 28 kOhm: 5/6 VDD, 7 uA in calibration} 730 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 10 0 0 {name=RBOT1 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -20 0 1 {name=l59 lab=vb}
-C {devices/lab_pin.sym} 580 40 0 1 {name=l60 lab=bot_1}
-T {bias divider unit, matched to RTOP1} 730 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 180 0 0 {name=RBOT2 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 150 0 1 {name=l61 lab=bot_1}
-C {devices/lab_pin.sym} 580 210 0 1 {name=l62 lab=bot_2}
-T {bias divider unit, matched to RTOP1} 730 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 350 0 0 {name=RBOT3 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 320 0 1 {name=l63 lab=bot_2}
-C {devices/lab_pin.sym} 580 380 0 1 {name=l64 lab=bot_3}
-T {bias divider unit, matched to RTOP1} 730 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 520 0 0 {name=RBOT4 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 490 0 1 {name=l65 lab=bot_3}
-C {devices/lab_pin.sym} 580 550 0 1 {name=l66 lab=bot_4}
-T {bias divider unit, matched to RTOP1} 730 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 690 0 0 {name=RBOT5 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 660 0 1 {name=l67 lab=bot_4}
-C {devices/lab_pin.sym} 580 720 0 1 {name=l68 lab=dfoot}
-T {bias divider unit, matched to RTOP1} 730 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 860 0 0 {name=NFOOT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 600 830 0 1 {name=l69 lab=dfoot}
-C {devices/lab_pin.sym} 560 860 0 0 {name=l70 lab=CAL}
-C {devices/lab_pin.sym} 600 890 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 600 860 0 1 {name=l72 lab=VSS}
-T {turns the divider off when CAL = 0} 730 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 1030 0 0 {name=CVB model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 580 1000 0 1 {name=l73 lab=vb}
-C {devices/lab_pin.sym} 580 1060 0 1 {name=l74 lab=VSS}
-T {0.5 pF holds vb against the top-plate resets} 730 1010 0 0 0.2 0.2 {}
+T {offset storage: ties the top plate to its preamp drain in P2; 0.5u: small charge, its split is signal-dependent} 210 2370 0 0 0.2 0.2 {}
 T {Preamplifier} 1040 -260 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -160 0 0 {name=NCALB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -190 0 1 {name=l75 lab=calb}
@@ -204,13 +163,13 @@ C {devices/lab_pin.sym} 1120 1510 0 1 {name=l109 lab=pa1}
 C {devices/lab_pin.sym} 1080 1540 0 0 {name=l110 lab=topp}
 C {devices/lab_pin.sym} 1120 1570 0 1 {name=l111 lab=pcs}
 C {devices/lab_pin.sym} 1120 1540 0 1 {name=l112 lab=VSS}
-T {preamp pair 8u/0.5u: offset about 2 mV, constant Cgs} 1250 1520 0 0 0.2 0.2 {}
+T {preamp pair 8u/0.5u: offset about 3 mV, stored on Cs in P2, 1/(1+gain) of it left; constant Cgs} 1250 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1710 0 0 {name=NAN l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1680 0 1 {name=l113 lab=pa2}
 C {devices/lab_pin.sym} 1080 1710 0 0 {name=l114 lab=topn}
 C {devices/lab_pin.sym} 1120 1740 0 1 {name=l115 lab=pcs}
 C {devices/lab_pin.sym} 1120 1710 0 1 {name=l116 lab=VSS}
-T {preamp pair 8u/0.5u: offset about 2 mV, constant Cgs} 1250 1690 0 0 0.2 0.2 {}
+T {preamp pair 8u/0.5u: offset about 3 mV, stored on Cs in P2, 1/(1+gain) of it left; constant Cgs} 1250 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 1880 0 0 {name=RLP1 w=0.5u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 1850 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 1100 1910 0 1 {name=l118 lab=lp_1}
@@ -272,48 +231,48 @@ C {devices/lab_pin.sym} 1600 1030 0 0 {name=l150 lab=sclkb}
 C {devices/lab_pin.sym} 1640 1000 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 1640 1030 0 1 {name=l152 lab=VDD}
 T {drives tail and resets} 1770 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1200 0 0 {name=NT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1200 0 0 {name=NT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1170 0 1 {name=l153 lab=tail}
 C {devices/lab_pin.sym} 1600 1200 0 0 {name=l154 lab=sclk}
 C {devices/lab_pin.sym} 1640 1230 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 1640 1200 0 1 {name=l156 lab=VSS}
-T {tail 2u} 1770 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1370 0 0 {name=NIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 4u, with the pairs} 1770 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1370 0 0 {name=NIP l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1340 0 1 {name=l157 lab=x1}
 C {devices/lab_pin.sym} 1600 1370 0 0 {name=l158 lab=sap}
 C {devices/lab_pin.sym} 1640 1400 0 1 {name=l159 lab=tail}
 C {devices/lab_pin.sym} 1640 1370 0 1 {name=l160 lab=VSS}
-T {StrongARM input 2u, offset divided by preamp gain} 1770 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1540 0 0 {name=NIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {StrongARM input 4u/0.26u: 4x area halves its offset, which the preamp gain divides} 1770 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1540 0 0 {name=NIN l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1510 0 1 {name=l161 lab=x2}
 C {devices/lab_pin.sym} 1600 1540 0 0 {name=l162 lab=san}
 C {devices/lab_pin.sym} 1640 1570 0 1 {name=l163 lab=tail}
 C {devices/lab_pin.sym} 1640 1540 0 1 {name=l164 lab=VSS}
-T {StrongARM input 2u, offset divided by preamp gain} 1770 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1710 0 0 {name=NXP l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {StrongARM input 4u/0.26u: 4x area halves its offset, which the preamp gain divides} 1770 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1710 0 0 {name=NXP l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1680 0 1 {name=l165 lab=o1}
 C {devices/lab_pin.sym} 1600 1710 0 0 {name=l166 lab=o2}
 C {devices/lab_pin.sym} 1640 1740 0 1 {name=l167 lab=x1}
 C {devices/lab_pin.sym} 1640 1710 0 1 {name=l168 lab=VSS}
-T {cross-coupled NMOS, L 0.2u for matching} 1770 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1880 0 0 {name=NXN l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS 4u/0.4u: 4x area for matching} 1770 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1880 0 0 {name=NXN l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1850 0 1 {name=l169 lab=o2}
 C {devices/lab_pin.sym} 1600 1880 0 0 {name=l170 lab=o1}
 C {devices/lab_pin.sym} 1640 1910 0 1 {name=l171 lab=x2}
 C {devices/lab_pin.sym} 1640 1880 0 1 {name=l172 lab=VSS}
-T {cross-coupled NMOS, L 0.2u for matching} 1770 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2050 0 0 {name=PXP l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled NMOS 4u/0.4u: 4x area for matching} 1770 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2050 0 0 {name=PXP l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 2080 0 1 {name=l173 lab=o1}
 C {devices/lab_pin.sym} 1600 2050 0 0 {name=l174 lab=o2}
 C {devices/lab_pin.sym} 1640 2020 0 1 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} 1640 2050 0 1 {name=l176 lab=VDD}
-T {cross-coupled PMOS, L 0.2u} 1770 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2220 0 0 {name=PXN l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS 4u/0.4u: 4x area for matching} 1770 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2220 0 0 {name=PXN l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 2250 0 1 {name=l177 lab=o2}
 C {devices/lab_pin.sym} 1600 2220 0 0 {name=l178 lab=o1}
 C {devices/lab_pin.sym} 1640 2190 0 1 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 1640 2220 0 1 {name=l180 lab=VDD}
-T {cross-coupled PMOS, L 0.2u} 1770 2200 0 0 0.2 0.2 {}
+T {cross-coupled PMOS 4u/0.4u: 4x area for matching} 1770 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2390 0 0 {name=PR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 2420 0 1 {name=l181 lab=o1}
 C {devices/lab_pin.sym} 1600 2390 0 0 {name=l182 lab=sclk}

@@ -121,6 +121,34 @@ The nominal latch is symmetric and has no such shift. In the filter both passes 
 shift is part of the offset that they cancel; the bench's +-0.5 mV test is a nominal one. **Fix.** None; listed in
 signoff/pending (latch_cm_offset) beside trim_range, since a latch with less offset would be judged by the same test.
 
+**Symptom (review case R19, fourth attempt).** The latches above left the offset sigma at 3.1 mV or more; 2.4 mV
+is needed. **Cause.** Whatever the pair sizes, the preamplifier's own offset reached the StrongARM undivided, and
+with 150 fF plates a larger pair only traded offset for charge sharing. **Fix.** Input offset storage: in P2, while
+the bottom plates sit at KCAL, each top plate is tied to its own preamplifier drain (the reset switches PTP and PTN
+now go to pa1 and pa2 in place of the 5/6 VDD divider, which is gone with its 0.5 pF, and the top-plate equaliser
+is gone, since it would short the stored offset). Each half of the pair is then a diode, and the plates store its
+offset, all but 1/(1 + A) of it with A the preamplifier's gain of about 5; the StrongARM's offset is still divided
+by A, so its pairs went to four times the area (variant A above: input 4/0.26 um, cross-coupled 4/0.4 um, tail
+4 um). Copies of the tree of commit fce3552 with the latch so changed, `signoff sim signoff/sieve.toml latch_decide
+--corner ss_cold` (nominal with `--samples 0`, samples 1 to 6 with `--samples 6`, the seeds of the first table):
+
+| Latch at ss_cold | residue (%) | worst decision (ns) | wrong of 25 | offsets of samples 1 to 6 (mV); sigma |
+|---|---|---|---|---|
+| as built (first table) | -0.0298 | 0.95 | 0 | -1.89, 2.92, 0.16, -4.02, -1.95, 9.33; 4.81 |
+| I1: offset storage, StrongARM as built | -0.0356 | 0.95 | 0 | -0.22, 1.01, 0.88, 2.13, -2.36, -2.77; 1.96 |
+| I2: offset storage, StrongARM as A | -0.0435 | 1.13 | 0 | -0.75, 1.21, 0.80, 1.85, -2.43, -0.63; 1.5 |
+
+I2 is the latch now. At tt and ff_hot (nominal) it reads a residue of 0.0002 % and 0.016 %, decides in 0.95 and
+0.84 ns, and takes 28.9 and 35.6 uA in calibration, 6 uA less than before without the divider. `make amp-mismatch` on
+the same copy read a latch offset sigma of 1.513 mV at ss_cold and 2.549 mV at ff_hot (10 samples each; the gain's
+samples are those of the first table) and left margins of +1.925 % (code 0, ss_cold) and +1.250 % (code 63, ff_hot):
+trim_range.py reports the range covered. No ff_hot sample now decides the +-0.5 mV steps at OUT CM 0.85 V wrongly
+(0 of 10, against 6 of 10): the stored offset is taken at the plates' own common mode, so little is left to move with
+it. The response bench with this latch (`signoff sim signoff/sieve.toml response --corner C --samples 0`) found the
+same trim codes and cutoffs as with the old one at tt, ss_cold and ff_hot (32, 29, 36; 0.99675, 1.0049,
+0.98879 MHz). The largest LSB of 8 of the 60 amp_gain samples stays above 0.55 % (first entry, the DAC's mismatch),
+now listed on its own in signoff/pending (trim_lsb).
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench, nominal, at ss_cold and at the three crossings of the
