@@ -58,12 +58,19 @@ Vsearch search_dcm 0 {search_dcm}
 Xclk VDD 0 PHI1 PHI2 STROBE_EN P1 P1B P2 P2B STROBE CLK_CAL sieve_clk
 Xref VDD 0 VREFP VREFN POL VCALP VCALN KCALP KCALN sieve_ref
 Xlatch VDDL 0 OUTP OUTN KCALP KCALN P1 P1B P2 P2B CAL STROBE CMP sieve_latch
-.ic v(xlatch.q)=0
+* Every transient starts from these initial conditions (uic), not from an operating point: with both phases low
+* the plates float and the latches are bistable, and the operating point of the whole latch failed in some mismatch
+* samples (gmin and source stepping, then "timestep too small"). The hold latch starts low, the top plates at about
+* their preamplifier drains' level; the first P2, at 14.5 ns, ties them to the drains, and the first strobe comes in
+* cycle 4
+.ic v(xlatch.q)=0 v(xlatch.topp)=1.0 v(xlatch.topn)=1.0
 
 .control
 save v(cmp) v(strobe) v(phi1) v(vdd) v(kcalp) v(kcaln) v(vcalp) v(vcaln) v(xlatch.s1) v(search_dcm) i(vddl)
-op
-let vddv = v(vdd)
+* DC levels are read 10 ns into a transient, before the first P2 loads KCAL (in place of an operating point, above)
+tran 50p 10n uic
+meas tran vddm find v(vdd) at=10n
+let vddv = vddm
 let vh = vddv/2
 set vddv = $&vddv
 set vh = $&vh
@@ -75,16 +82,21 @@ alter @vstepn[pwl] = [ 0 0 128n 0 129n 0 178n 0 179n 0 228n 0 229n 0 278n 0 279n
 foreach pol 1 0
   let vpol = $pol*$vddv
   alter vpol dc = $&vpol
-  op
-  let kd = v(kcalp)-v(kcaln)
-  let kcm = (v(kcalp)+v(kcaln))/2
-  let kop = kd/(v(vcalp)-v(vcaln))
+  tran 50p 10n uic
+  meas tran kp find v(kcalp) at=10n
+  meas tran kn find v(kcaln) at=10n
+  meas tran cp find v(vcalp) at=10n
+  meas tran cn find v(vcaln) at=10n
+  let kd = kp-kn
+  let kcm = (kp+kn)/2
+  let kop = kd/(cp-cn)
   set kd = $&kd
   set kcm = $&kcm
   set kd_$pol = $kd
   set kcm_$pol = $kcm
   set kop = $&kop
-  let sdcm = v(search_dcm)
+  meas tran sdm find v(search_dcm) at=10n
+  let sdcm = sdm
   set sdcm = $&sdcm
   set lo = -0.016
   set hi = 0.016
@@ -95,7 +107,7 @@ foreach pol 1 0
     let vn = $kcm + $sdcm - ($kd + $mid)/2
     alter voutp_dc dc = $&vp
     alter voutn_dc dc = $&vn
-    tran 50p 197n
+    tran 50p 197n uic
     meas tran cmp_end find v(cmp) at=197n
     let vcal_diff = v(vcalp)-v(vcaln)
     meas tran vcal_avg avg vcal_diff from=147n to=197n
@@ -134,7 +146,7 @@ foreach dcm 0.05 0.1 0
   let vn = $kcm_0 + $dcm - $thr_0/2
   alter voutp_dc dc = $&vp
   alter voutn_dc dc = $&vn
-  tran 50p 305n
+  tran 50p 305n uic
   foreach n 4 6 8 10 12
     let tread = 2e-9 + 25e-9*$n
     meas tran cmp_at find v(cmp) at=$&tread
@@ -187,7 +199,7 @@ foreach code 0 63
   let vn = $kcm_0 + 0.05 - ratio*$kd_0/2
   alter voutp_dc dc = $&vp
   alter voutn_dc dc = $&vn
-  tran 50p 305n
+  tran 50p 305n uic
   foreach n 4 6 8 10 12
     let tread = 2e-9 + 25e-9*$n
     meas tran cmp_at find v(cmp) at=$&tread
@@ -202,7 +214,7 @@ end
 
 * latch current with CAL low and the clocks running
 alter vcal dc = 0
-tran 50p 100n
+tran 50p 100n uic
 meas tran ioff avg i(vddl) from=50n to=100n
 let idd_off = -1e6*ioff
 set idd_off = $&idd_off

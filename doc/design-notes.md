@@ -441,6 +441,18 @@ and a PMOS parks the preamplifier's source high.
 The reference swap first sat at the taps. Read against the latch's common-mode charge, unequal swap switches there
 would give an error that flips with POL, so the swap moved ahead of the ladder, where its drop is ratiometric.
 
+**Symptom.** With the offset-storage latch (Trim range, fourth attempt), `make amp-mismatch` lost one ss_cold sample
+(sample 4): "Transient op failed, timestep too small" after gmin and source stepping failed, at 8 of the search's
+steps; with initial conditions on the top plates sample 2 failed the same way at a DC operating point. **Cause.**
+With both phases low at t = 0 the plates float, and the hold latch and the StrongARM are bistable; the operating
+point of the whole latch is near singular, and the larger StrongARM made Newton's start fail in some samples. The
+filter's benches never need one: they ramp VDD from 0. **Fix.** The latch bench starts every transient from initial
+conditions (`uic`: the hold latch low, the top plates at 1.0 V, everything else at 0) and reads the reference's DC
+levels 10 ns into a transient, before the first P2, in place of `op`. On the same sample (ss_cold sample 1) the old
+and new bench read thresholds of -191.189 and -191.190 mV and offsets of -0.747 and -0.731 mV; kcal reads 190.612 mV
+against 190.548 mV at the operating point, 0.03 % apart, which moves the residue by a few thousandths of a percent
+(tt nominal: 0.0038 % against 0.0002 %). No sample of the runs in Trim range failed with it.
+
 ## Clock and reference
 
 - An lv transmission gate at ss_cold (1.14 V, -40 C) has a dead zone near 0.6 V of about 70 kOhm um, both halves
