@@ -161,7 +161,12 @@ bench at one corner on the tree of the commit that made the change.
        spare at each end
      - ``make amp-mismatch``: amp_gain with 30 samples and latch_decide with 10 at ss_cold and ff_hot, judged by
        measure/trim_range.py (doc/design-notes.md, Trim range)
-     - Open, in signoff/pending (trim_range): ``make amp-mismatch`` on commit 06ad9ee leaves -4.0 % at code 0 (ss_cold) and -3.1 % at code 63 (ff_hot); the latch's offset sigma, 4.3 to 4.6 mV, must come down to 2.4 mV; larger latch pairs reached 3.1 mV over six samples (doc/design-notes.md, Trim range: three recorded attempts)
+     - Closed at ss_cold and ff_hot: with the preamplifier's offset stored on the sampling capacitors and the
+       StrongARM's pairs at four times the area, ``make amp-mismatch`` on commit c0dfa0b reads a latch offset sigma of
+       1.49 mV (ss_cold) and 2.55 mV (ff_hot) and leaves +1.98 % at code 0 (ss_cold) and +1.25 % at code 63 (ff_hot)
+       beyond the 2 % to spare (on commit 06ad9ee: -4.0 % and -3.1 %). Open beside it in signoff/pending: the largest
+       step above 0.55 % in 8 of the 60 gain samples (trim_lsb), and the ff_hot_pwcs crossing
+       (doc/design-notes.md, Trim range and Crossings)
    * - R20
      - high
      - A clean-clone CI run took 12,400 CPU-s on 8 cores (19,000 with two benches beside it): a 2-core machine

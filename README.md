@@ -17,7 +17,7 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
  INP/INN ─►[S0: IN, or ±Vcal in calibration]─► sieve_net (TGs, cap_cmim) ─► sieve_gain ─┬─► OUTP/OUTN
                                  node 4 ◄─[Scal: ±Vcal in calibration]      (amp, trim, │
  VREFP/VREFN ─► sieve_ref (rppd ladder, polarity swap) ─► ±Vcal, ±k·Vcal       bias)    │
-   ±k·Vcal ─► sieve_latch (sampling MIMs, StrongARM, SR hold) ◄─────────────────────────┘
+   ±k·Vcal ─► sieve_latch (sampling MIMs, preamp storing its offset, StrongARM, SR hold) ◄─┘
  RSTN, TRIM_OVR, TRIM_IN[5:0] ─► sieve_cal (SystemVerilog) ◄─ CMP
                                    └─► TRIM[5:0], CAL, POL, STROBE_EN ─► DONE, SAT, TRIM[5:0]
 ```
@@ -68,7 +68,7 @@ Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off too
 | `make mismatch` | The response bench at typical with the rows' mismatch samples |
 | `make test` | What CI runs: the measurement and logic tests, then `signoff run signoff/sieve.toml` over every corner and mismatch sample, after printing `signoff/pending` |
 | `make amp-headroom` | Review case R14: the amplifier's current-source margins over the input CM window, at ss_cold and at the passives-against-transistors crossing |
-| `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs, which fails while the range falls short (signoff/pending, trim_range); outside CI |
+| `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs, which fails if the range falls short (doc/design-notes.md, Trim range); outside CI |
 | `make crossings` | Each block's shortest bench once at ss_cold and at the three crossings of `crossings/crossings.toml`; outside CI |
 | `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
 
@@ -95,7 +95,9 @@ With RSTN low the filter input and the amplifier input (node 4) are tied to +-Vc
 VREFP and VREFN, and the trim sits at code 32. After RSTN rises, two 6-bit searches run, each bit given 8 cycles to
 settle and one strobe: pass A with the reference as it is, pass B with it reversed and the decision inverted. The
 latch compares the amplifier's output with k*Vcal (k = 32/33, a ladder ratio) through sampling capacitors, so only
-the latch's offset remains, and the two passes cancel it. The code used is the mean of the two, with the half-LSB
+the latch's offset remains, and the two passes cancel it. The latch's preamplifier stores its own offset on the
+sampling capacitors in P2, which keeps what is left small enough for each pass to find its code inside the trim's
+range (review case R19). The code used is the mean of the two, with the half-LSB
 bias of each pass compensated. The search takes 122 cycles from the release of RSTN to DONE.
 
 The whole filter's figures are taken after calibration. The supply current (idd_ma) is the mean current from VDD
@@ -144,8 +146,7 @@ shortened and what each step saved; no corner, sample or row was dropped.
 Release 2, part 1: the whole filter on transistors with the second design review's repairs (doc/design_review.rst),
 every row of the specification measured at the three corners with five mismatch samples each, and the blocks run at
 the crossings of the specification's ranges (doc/design-notes.md, Crossings). What is not met or not built yet
-stands in `signoff/pending`, which CI prints before the sign-off verdict: the trim range against the latch's
-offset (review case R19), the latch's common-mode offset with mismatch, two budgets at the ff_hot_low crossing, CI's
-CPU total, above 12,000 s in one of three runs (review case R20), the
+stands in `signoff/pending`, which CI prints before the sign-off verdict: the trim's largest step with mismatch,
+two budgets at the ff_hot_low crossing and the trim range at the ff_hot_pwcs crossing, the
 real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the amplifier's layout
 with its own configuration of kind analog, the planted faults, and the datasheet.

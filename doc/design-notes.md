@@ -136,17 +136,23 @@ by A, so its pairs went to four times the area (variant A above: input 4/0.26 um
 |---|---|---|---|---|
 | as built (first table) | -0.0298 | 0.95 | 0 | -1.89, 2.92, 0.16, -4.02, -1.95, 9.33; 4.81 |
 | I1: offset storage, StrongARM as built | -0.0356 | 0.95 | 0 | -0.22, 1.01, 0.88, 2.13, -2.36, -2.77; 1.96 |
-| I2: offset storage, StrongARM as A | -0.0435 | 1.13 | 0 | -0.75, 1.21, 0.80, 1.85, -2.43, -0.63; 1.5 |
+| I2: offset storage, StrongARM as A | -0.0435 | 1.13 | 0 | -0.75, 1.21, 0.80, 1.85, -2.43, -0.63; 1.58 |
+| I2 in the bench that starts from initial conditions (Latch), `make amp-mismatch` on a clone of commit c0dfa0b | -0.031 to -0.047 (samples) | 1.16 (samples) | 0 | -0.73, 1.20, 0.80, 1.69, -2.42, -0.64; 1.53 |
 
-I2 is the latch now. At tt and ff_hot (nominal) it reads a residue of 0.0002 % and 0.016 %, decides in 0.95 and
-0.84 ns, and takes 28.9 and 35.6 uA in calibration, 6 uA less than before without the divider. `make amp-mismatch` on
-the same copy read a latch offset sigma of 1.513 mV at ss_cold and 2.549 mV at ff_hot (10 samples each; the gain's
-samples are those of the first table) and left margins of +1.925 % (code 0, ss_cold) and +1.250 % (code 63, ff_hot):
-trim_range.py reports the range covered. No ff_hot sample now decides the +-0.5 mV steps at OUT CM 0.85 V wrongly
-(0 of 10, against 6 of 10): the stored offset is taken at the plates' own common mode, so little is left to move with
-it. The response bench with this latch (`signoff sim signoff/sieve.toml response --corner C --samples 0`) found the
-same trim codes and cutoffs as with the old one at tt, ss_cold and ff_hot (32, 29, 36; 0.99675, 1.0049,
-0.98879 MHz). The largest LSB of 8 of the 60 amp_gain samples stays above 0.55 % (first entry, the DAC's mismatch),
+In the I2 run, 8 of sample 4's search steps failed at the operating point (Latch, last entry); the bench that
+followed reads 1.69 mV for it in place of 1.85 mV.
+
+I2 is the latch now. At tt and ff_hot (nominal, in the bench of Latch, which starts from initial conditions) it reads
+a residue of +0.0038 % and +0.0082 %, decides in 0.95 and 0.84 ns, and takes 28.9 and 35.6 uA in calibration, 5 to
+6 uA less than before without the divider (Latch, the table). `make amp-mismatch` on a clone of commit c0dfa0b (this
+latch and that bench) read a latch offset sigma of 1.489 mV at ss_cold and 2.550 mV at ff_hot (10 samples each, all
+of which ran; the gain's samples are those of the first table) and left margins of +1.978 % (code 0, ss_cold) and
++1.249 % (code 63, ff_hot): trim_range.py reports the range covered. No sample now decides the +-0.5 mV steps at OUT
+CM 0.85 V wrongly (0 of 10 at ff_hot, against 6 of 10), likely because the offset is now stored at the plates' own
+common mode, so that little of it is left to move with the common mode (not checked further). The response bench
+with this latch (`signoff sim signoff/sieve.toml response --corner C --samples 0`, the tree of commit 324fc97) found
+the same trim codes and cutoffs as the old latch in the same decks at tt, ss_cold and ff_hot (32, 29, 36; 0.99675,
+1.0049, 0.98879 MHz; Simulation time). The largest LSB of 8 of the 60 amp_gain samples stays above 0.55 % (first entry, the DAC's mismatch),
 now listed on its own in signoff/pending (trim_lsb).
 
 ## Crossings
@@ -155,8 +161,11 @@ now listed on its own in signoff/pending (trim_lsb).
 specification's ranges that the sign-off corners leave out (crossings/crossings.toml): ff_hot_low (ff, 1.14 V,
 85 C, passives bcs), ss_cold_pbcs (ss, 1.14 V, -40 C, res and cap bcs) and ff_hot_pwcs (ff, 1.26 V, 85 C, res and
 cap wcs). The run on the tree of commit 06ad9ee; its first response runs were made at xtrtol 5, and the
-response bench was run again at xtrtol 1, the committed setting, at all four corners (a copy of the tree for
-ff_hot_low, a clone of commit 06ad9ee for the other three), whose figures are the ones given:
+response bench was run again at xtrtol 1 at all four corners (a copy of the tree for ff_hot_low, a clone of commit
+06ad9ee for the other three). The latch_decide and response rows are from later runs, with the offset-storage latch
+(Trim range, fourth attempt) and trtol 3 after DONE (Simulation time): `signoff sim crossings/crossings.toml BENCH
+--corner C --samples 0` on a clone of commit c0dfa0b, and for the ss_cold response `signoff sim
+signoff/sieve.toml response` on the tree of commit 324fc97 (the same circuits and decks):
 
 | Bench: figure | ss_cold | ff_hot_low | ss_cold_pbcs | ff_hot_pwcs |
 |---|---|---|---|---|
@@ -165,20 +174,24 @@ ff_hot_low, a clone of commit 06ad9ee for the other three), whose figures are th
 | amp_gain: codes 0 and 63, G/k - 1 (%) | -8.05, +14.26 | -10.38, +16.03 | -7.96, +16.00 | -10.67, +10.17 |
 | amp_gain: largest LSB (% of G); HD3 (dB) | 0.511; -74.1 | 0.636; -90.8 | 0.541; -75.8 | 0.496; -89.2 |
 | amp_gain: amplifier, trim and bias current (uA) | 347 | 531 | 413 | 513 |
-| latch_decide: residue (%); worst decision after PHI1 falls (ns); wrong decisions | -0.0298; 0.95; 0 | -0.0027; 0.61; 0 | -0.0165; 0.96; 0 | -0.0001; 0.51; 0 |
+| latch_decide: residue (%); worst decision after PHI1 falls (ns); wrong decisions | -0.0392; 1.13; 0 | -0.0003; 0.99; 0 | -0.0191; 1.15; 0 | +0.0017; 0.83; 0 |
 | clk_phases: non-overlap at 10 % and 90 % (ns); current (uA) | 0.71; 46.3 | 0.80; 47.1 | 0.71; 46.3 | 0.82; 52.2 |
 | ref_ladder: k; worst tap (kOhm); swap errors | 0.9697; 1.36; 0 | 0.9697; 0.60; 0 | 0.9697; 1.34; 0 | 0.9697; 0.57; 0 |
 | startup: bias within 2 % at -40 C, 85 C (us) | 0.103, 0.141 | 0.081, 0.116 | 0.089, 0.125 | 0.086, 0.122 |
-| response: trim code; fc (MHz) | 29; 1.0051 | 32; 0.98998 | 28; 1.0016 | 38; 0.99566 |
-| response: passband (dB); attenuation at 6 MHz (dB); overshoot (%) | -0.340; 29.00; 2.38 | -0.052; 29.01; 2.10 | -0.182; 28.94; 2.25 | -0.131; 29.03; 2.23 |
-| response: supply current (mA); supply rejection (dB) | 0.377; 108.1 | 0.556; 96.0 | 0.445; 109.0 | 0.525; 108.7 |
+| response: trim code; fc (MHz) | 29; 1.0049 | 31; 0.98671 | 27; 0.99843 | 38; 0.99563 |
+| response: passband (dB); attenuation at 6 MHz (dB); overshoot (%) | -0.336; 29.00; 2.38 | -0.083; 29.00; 2.05 | -0.206; 28.94; 2.19 | -0.131; 29.03; 2.23 |
+| response: supply current (mA); supply rejection (dB) | 0.377; 108.1 | 0.559; 96.1 | 0.447; 109.3 | 0.525; 108.7 |
 
 Every block works at every crossing, and the filter meets its rows at each. Two figures miss their budget at
 ff_hot_low, where the fast devices run hot at the low supply: the headroom of the follower's sources M4 at the
 window's centre (0.075 V against 0.1 V; see Amplifier headroom) and the trim's largest LSB (0.636 % of G against
 0.55 %: the fast, hot pair's gain rises more steeply with its tail current). Both are listed in signoff/pending
-(crossing_ff_hot_low). At ff_hot_pwcs code 63 reaches only +10.2 %, less than at ff_hot; the trim range's shortfall
-(Trim range) is larger there.
+(crossing_ff_hot_low). At ff_hot_pwcs code 63 reaches only +10.17 %, 1.27 % below the mean of the ff_hot samples
+(+11.44 %); with ff_hot's mismatch (Trim range) that would leave -0.02 % at code 63, that is 1.98 % of the 2 % to
+spare. That is an estimate from the nominal crossing run, not a mismatch run at the crossing; it stands in
+signoff/pending with the ff_hot_low figures. Against the earlier runs, the trim code moved at ff_hot_low (32 to 31)
+and ss_cold_pbcs (28 to 27): those corners sit near a decision threshold, and the latch and the trtol after DONE
+both changed.
 
 **Symptom.** The first crossing run's response at ff_hot_low stopped with "timestep too small" at 1.138 us. **Cause
 and fix.** See Simulation time: xtrtol 1.
@@ -422,7 +435,11 @@ the filter's levels: the reference at CM 0.75 V, OUT at CM 0.80 V and 50 mV eith
 gain for codes 0 and 63 (0.91 and 1.14 of k), where every strobe must decide low and high. The ladder bench covers
 reference CMs of 0.72 to 0.78 V. Runs of `signoff sim signoff/sieve.toml BENCH --corner C --samples 0`: tt on the
 tree of commit 81ff534, ss_cold (in `make crossings`) and ff_hot on the tree of commit 06ad9ee, with the corner's
-supply (see Bench mechanics), where the three benches read what they had read at 1.2 V to the digits shown:
+supply (see Bench mechanics), where the three benches read what they had read at 1.2 V to the digits shown. The
+rows "with offset storage" are the latch of Trim range, fourth attempt, in the bench that starts from initial
+conditions (below): tt and ff_hot in a copy holding the latch and latch bench of commit c0dfa0b, ss_cold in the crossing
+run on a clone of commit c0dfa0b. Their current with CAL low includes the strobe that the bench still gives in that
+window, and the StrongARM at four times the area draws more of it; in the filter STROBE_EN is low after DONE:
 
 | Block bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -430,6 +447,10 @@ supply (see Bench mechanics), where the three benches read what they had read at
 | latch_decide: decision after PHI1 falls, worst (ns) | 0.66 | 0.95 | 0.50 |
 | latch_decide: wrong decisions of 25 | 0 | 0 | 0 |
 | latch_decide: current in calibration, with CAL low (uA) | 34.4, 2.2 | 28.5, 1.9 | 41.6, 2.8 |
+| latch_decide with offset storage: residue (%) | +0.0038 | -0.0392 | +0.0082 |
+| latch_decide with offset storage: decision, worst (ns) | 0.95 | 1.13 | 0.84 |
+| latch_decide with offset storage: wrong decisions of 25 | 0 | 0 | 0 |
+| latch_decide with offset storage: current in calibration, with CAL low (uA) | 28.9, 3.8 | 23.4, 3.0 | 35.6, 4.9 |
 | clk_phases: non-overlap at 10 % and 90 % (ns) | 0.76 | 0.71 | 0.82 |
 | clk_phases: current (uA) | 49.1 | 46.3 | 52.2 |
 | ref_ladder: k, worst tap (kOhm), swap errors | 0.9697, 0.67, 0 | 0.9697, 1.36, 0 | 0.9697, 0.57, 0 |
