@@ -164,9 +164,9 @@ bench at one corner on the tree of the commit that made the change.
      - Closed at ss_cold and ff_hot: with the preamplifier's offset stored on the sampling capacitors and the
        StrongARM's pairs at four times the area, ``make amp-mismatch`` on commit c0dfa0b reads a latch offset sigma of
        1.49 mV (ss_cold) and 2.55 mV (ff_hot) and leaves +1.98 % at code 0 (ss_cold) and +1.25 % at code 63 (ff_hot)
-       beyond the 2 % to spare (on commit 06ad9ee: -4.0 % and -3.1 %). Open beside it in signoff/pending: the largest
-       step above 0.55 % in 8 of the 60 gain samples (trim_lsb), and the ff_hot_pwcs crossing
-       (doc/design-notes.md, Trim range and Crossings)
+       beyond the 2 % to spare (on commit 06ad9ee: -4.0 % and -3.1 %); at the three crossings with mismatch at least
+       +0.20 % (code 63, ff_hot_pwcs). Open beside it in signoff/pending: the largest step above 0.55 % in 8 of the
+       60 gain samples (trim_lsb) (doc/design-notes.md, Trim range and Crossings)
    * - R20
      - high
      - A clean-clone CI run took 12,400 CPU-s on 8 cores (19,000 with two benches beside it): a 2-core machine

@@ -147,6 +147,6 @@ Release 2, part 1: the whole filter on transistors with the second design review
 every row of the specification measured at the three corners with five mismatch samples each, and the blocks run at
 the crossings of the specification's ranges (doc/design-notes.md, Crossings). What is not met or not built yet
 stands in `signoff/pending`, which CI prints before the sign-off verdict: the trim's largest step with mismatch,
-two budgets at the ff_hot_low crossing and the trim range at the ff_hot_pwcs crossing, the
+two budgets at the ff_hot_low crossing, the
 real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the amplifier's layout
 with its own configuration of kind analog, the planted faults, and the datasheet.

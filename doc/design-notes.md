@@ -187,9 +187,22 @@ ff_hot_low, where the fast devices run hot at the low supply: the headroom of th
 window's centre (0.075 V against 0.1 V; see Amplifier headroom) and the trim's largest LSB (0.636 % of G against
 0.55 %: the fast, hot pair's gain rises more steeply with its tail current). Both are listed in signoff/pending
 (crossing_ff_hot_low). At ff_hot_pwcs code 63 reaches only +10.17 %, 1.27 % below the mean of the ff_hot samples
-(+11.44 %); with ff_hot's mismatch (Trim range) that would leave -0.02 % at code 63, that is 1.98 % of the 2 % to
-spare. That is an estimate from the nominal crossing run, not a mismatch run at the crossing; it stands in
-signoff/pending with the ff_hot_low figures. Against the earlier runs, the trim code moved at ff_hot_low (32 to 31)
+(+11.44 %), so the trim range of review case R19 was also run at the crossings with mismatch: on a clone of commit
+c0dfa0b, `signoff sim crossings/crossings.toml amp_gain --corner ff_hot_low,ss_cold_pbcs,ff_hot_pwcs --samples 30`,
+the same for latch_decide with `--samples 10`, and `python3 measure/trim_range.py FOLDER --corners
+ff_hot_low,ss_cold_pbcs,ff_hot_pwcs` (every run ran; no wrong decision):
+
+| Crossing, mismatch | ff_hot_low | ss_cold_pbcs | ff_hot_pwcs |
+|---|---|---|---|
+| code 0, G/k - 1: mean, sigma (%) | -10.466, 0.202 | -8.059, 0.268 | -10.741, 0.182 |
+| code 63, G/k - 1: mean, sigma (%) | +15.666, 0.893 | +15.618, 1.094 | +9.878, 0.701 |
+| latch offset sigma (mV), in % of kcal | 2.563, 1.341 | 1.629, 0.858 | 2.336, 1.219 |
+| largest LSB of any sample (%) | 0.676 | 0.594 | 0.526 |
+| margin left at code 0 and at code 63 (%) | +2.296, +4.730 | +1.557, +5.812 | +3.137, +0.201 |
+
+The range is covered at every crossing too, with least +0.201 % at code 63 at ff_hot_pwcs. The largest LSB passes
+0.55 % at ff_hot_low (as nominal) and at ss_cold_pbcs (with mismatch); both are in signoff/pending. Against the
+earlier runs, the trim code moved at ff_hot_low (32 to 31)
 and ss_cold_pbcs (28 to 27): those corners sit near a decision threshold, and the latch and the trtol after DONE
 both changed.
 
