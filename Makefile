@@ -65,10 +65,7 @@ amp-headroom: build
 AMP_MISMATCH := build/amp-mismatch
 amp-mismatch: build
 	signoff sim $(CONFIG) amp_gain --corner ss_cold,ff_hot --samples 30 --out $(AMP_MISMATCH)/amp_gain
-	@# the leading '-': with mismatch, some ff_hot samples decide the +-0.5 mV test at OUT CM 0.85 V wrongly and the
-	@# tool marks them failed (signoff/pending, latch_cm_offset); their offsets, from the search at OUT CM 0.80 V, are
-	@# read, and trim_range.py fails on any log that lacks one
-	-signoff sim $(CONFIG) latch_decide --corner ss_cold,ff_hot --samples 10 --out $(AMP_MISMATCH)/latch_decide
+	signoff sim $(CONFIG) latch_decide --corner ss_cold,ff_hot --samples 10 --out $(AMP_MISMATCH)/latch_decide
 	python3 measure/trim_range.py $(AMP_MISMATCH)
 
 # each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml);

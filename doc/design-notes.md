@@ -118,8 +118,10 @@ at OUT CM 0.85 V (2 of 25 decisions each), and the decision time could not be me
 marked those runs failed; their offset and residue, which the search at OUT CM 0.80 V gives, were read). No ss_cold
 sample did. **Cause.** With mismatch the threshold moves with the common mode: more than 0.5 mV for 50 mV at ff_hot.
 The nominal latch is symmetric and has no such shift. In the filter both passes decide at the same OUT CM, so the
-shift is part of the offset that they cancel; the bench's +-0.5 mV test is a nominal one. **Fix.** None; listed in
-signoff/pending (latch_cm_offset) beside trim_range, since a latch with less offset would be judged by the same test.
+shift is part of the offset that they cancel; the bench's +-0.5 mV test is a nominal one. **Fix.** None then; it was
+listed in signoff/pending (latch_cm_offset) beside trim_range, and `make amp-mismatch` carried on past those runs.
+The latch of the next entry decides every step right in every sample, so the row is gone and the target now stops
+on a failed latch run.
 
 **Symptom (review case R19, fourth attempt).** The latches above left the offset sigma at 3.1 mV or more; 2.4 mV
 is needed. **Cause.** Whatever the pair sizes, the preamplifier's own offset reached the StrongARM undivided, and
