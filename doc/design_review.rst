@@ -171,7 +171,11 @@ bench at one corner on the tree of the commit that made the change.
      - high
      - A clean-clone CI run took 12,400 CPU-s on 8 cores (19,000 with two benches beside it): a 2-core machine
        would end at its 120 min limit
-     - Shorter whole-filter runs (xtrtol, a 1 ns maximum step, the pulse 50 periods after DONE with the
-       calibration's decay fitted and removed); the README records the CPU total with the wall time
+     - Shorter whole-filter runs (xtrtol 1 in the search and 3 after DONE, a 1 ns maximum step, the pulse 50
+       periods after DONE with the calibration's decay fitted and removed); the README records the CPU total with
+       the wall time
      - ``.ci/run`` under ``time`` on a clean clone (README, Run times)
-     - Open (signoff/pending, ci_cpu): clean-clone CI runs of the same circuits and benches took 9,967 CPU-seconds (commit 06ad9ee, 24 min 50 s), 12,680 (commit d36b034, 30 min 16 s) and 9,626 (commit e6e2627, 23 min 36 s) on 8 cores, the second above 12,000; the whole-filter runs use xtrtol 1 (doc/design-notes.md, Simulation time; README, Run times)
+     - Closed: with the whole-filter decks at xtrtol 3 once DONE is high, the CI run of commit 120ef50 took 8,246
+       CPU-seconds (20 min 57 s on 8 cores), against 9,626 to 12,680 for three runs of the decks at xtrtol 1
+       throughout; the 30 % slowing seen once would bring it to about 10,700 (doc/design-notes.md, Simulation time;
+       README, Run times)

@@ -26,28 +26,29 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, kit devices, estimated wire and plate
 loads), simulated in ngspice with the calibration logic in Icarus, at the corner's process, supply and temperature.
-All are from one run of `.ci/run` on a clean clone of commit 06ad9ee with an empty HOME (its spec/table.md and each
+All are from one run of `.ci/run` on a clean clone of commit 120ef50 with an empty HOME (its spec/table.md and each
 run's post.log and run.log).
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.9968 | 1.0051 | 0.9889 | 0.9907 to 0.9971 (tt), 1.0015 to 1.0075 (ss_cold), 0.9829 to 0.9892 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.340 | -0.095 | -0.372 to -0.096 |
-| Attenuation at 6 MHz (dB) | at least 26 | 29.00 | 29.00 | 28.97 | 28.96 to 29.00 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 109 | 108 | 110 | 53.8 to 75.2 (tt), 53.7 to 75.2 (ss_cold), 53.6 to 68.5 (ff_hot); the nominal runs are symmetric |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.05 | | | |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99675 | 1.0049 | 0.98879 | 0.9934 to 0.9967 (tt), 1.0040 to 1.0056 (ss_cold), 0.9829 to 0.9900 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.336 | -0.093 | -0.386 to -0.092 |
+| Attenuation at 6 MHz (dB) | at least 26 | 29.00 | 29.00 | 28.97 | 28.965 to 29.003 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 109 | 108 | 110 | 53.8 to 75.7 (tt), 53.8 to 75.3 (ss_cold), 53.6 to 68.7 (ff_hot); the nominal runs are symmetric |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.11 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.492 to 0.501 (tt) |
-| Step overshoot (%) | at most 20 | 2.22 | 2.38 | 2.05 | 1.95 to 2.43 |
+| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.492 to 0.499 (tt) |
+| Step overshoot (%) | at most 20 | 2.22 | 2.38 | 2.05 | 1.95 to 2.39 |
 | Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.088, 0.124 | 0.103, 0.141 | 0.075, 0.109 | |
 | In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 69.5 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.32 | +1.37 | -2.29 | |
-| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9939 | | 0.9889 | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.33 | +1.35 | -2.30 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9936 | | 0.9858 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
-The trim codes found were 30 to 33 at tt, 28 to 31 at ss_cold and 34 to 37 at ff_hot. The bias reaches 0.1 % of its
-final current within 0.264 us at every corner and both temperatures (startup bench, settle_0p1_us). The blocks at
+The trim codes found were 31 to 33 at tt, 29 to 30 at ss_cold and 34 to 37 at ff_hot (32, 29 and 36 in the nominal
+runs). The bias reaches 0.1 % of its final current within 0.264 us at every corner and both temperatures (startup
+bench, settle_0p1_us). The blocks at
 the crossings of the specification's ranges are in doc/design-notes.md, Crossings.
 
 The amplifier alone (`make amp-gain`, i.e. `signoff sim signoff/sieve.toml amp_gain --corner tt`, nominal, on the
@@ -106,26 +107,27 @@ d_cosim and draws no current there.
 
 ## Run times
 
-Three clean-clone runs of `.ci/run` with an empty HOME, on this machine's 8 cores, of the same circuits, benches and
-configuration (from `time`):
+Clean-clone runs of `.ci/run` with an empty HOME, on this machine's 8 cores, nothing of the project running beside
+them except where said (from `time`):
 
 | Run | Wall time | CPU (user plus system) | user, system |
 |---|---|---|---|
 | commit 06ad9ee | 1490 s (24 min 50 s) | 9,967 s | 9,918 s, 48 s |
 | commit d36b034 (documents, signoff/pending and the amp-mismatch target changed) | 1816 s (30 min 16 s) | 12,680 s | 12,618 s, 62 s |
 | commit e6e2627 (documents and signoff/pending changed) | 1416 s (23 min 36 s) | 9,626 s | 9,579 s, 48 s |
+| commit 120ef50 (trtol 3 after DONE, the offset-storage latch) | 1257 s (20 min 57 s) | 8,246 s | 8,208 s, 38 s |
 
-`signoff run` took 1466 s, 1791 s and 1397 s of them. During the first 6 minutes of the first run, one latch_decide run of
-309 CPU-seconds (not counted above) ran beside it; nothing of the project ran beside the other two. Every whole-filter
-run took 20 % to 30 % longer in the second (from its deck's to its log's time stamp), with the same trim codes and
-figures: the same work, done more slowly by the machine. Review case R20 asks for at most 12,000 CPU-seconds: the
-first and third runs meet it and the second does not, so it stands in `signoff/pending` (ci_cpu) with the second
-figure. On a
-2-core machine 12,680 CPU-seconds are about 106 min of wall time, inside the 120 min that CI is given, with little
-to spare. The whole-filter runs went back to xtrtol 1 after xtrtol 5 stopped two of 28 runs (doc/design-notes.md,
-Simulation time), which costs about a third more per run. The 18 response runs, the three untrimmed runs, the two
-slow-supply runs and the THD run went eight side by side. doc/design-notes.md, "Simulation time", says what was
-shortened and what each step saved; no corner, sample or row was dropped.
+`signoff run` took 1466 s, 1791 s, 1397 s and 1239 s of them. During the first 6 minutes of the first run, one
+latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
+decks, with the whole-filter runs at xtrtol 1 throughout; every whole-filter run took 20 % to 30 % longer in the
+second (from its deck's to its log's time stamp), with the same trim codes and figures: the same work, done more
+slowly by the machine. In the fourth, the response, untrimmed and slow-supply decks go on at xtrtol 3 once DONE is
+high (doc/design-notes.md, Simulation time); its 18 response runs took 341 to 389 s each, against 398 to 455 s in the
+third run. Review case R20 asks for at most 12,000 CPU-seconds: the fourth run took 8,246, and the same slowing as
+in the second run (30 %) would bring it to about 10,700. On a 2-core machine 8,246 CPU-seconds are about 69 min of wall
+time, inside the 120 min that CI is given. The 18 response runs, the three untrimmed runs, the two slow-supply runs
+and the THD run went eight side by side. doc/design-notes.md, "Simulation time", says what was shortened and what each
+step saved; no corner, sample or row was dropped.
 
 ## Files
 

@@ -392,9 +392,9 @@ them use xtrtol 1; the CPU cost stands in the README's Run times.
 **Symptom.** Three clean-clone CI runs of the same circuits and benches, with the same figures, took 9,967, 12,680
 and 9,626 CPU-seconds (README, Run times): the second is above the 12,000 of review case R20. **Cause.** Every whole-filter
 run took 20 % to 30 % longer in the second run than in the first, for the same work, so the CPU total moves with the machine's speed
-by a quarter. At xtrtol 1 the total has no margin for that. **Fix.** None yet. The cheaper settings above either
-stopped runs (xtrtol 5 and 7) or have too few runs behind them (xtrtol 3, four runs). signoff/pending keeps ci_cpu
-with the higher figure. A next step is to simulate less around the calibration, which every whole-filter run repeats.
+by a quarter. At xtrtol 1 the total has no margin for that. **Fix.** None then: the cheaper settings above either
+stopped runs (xtrtol 5 and 7) or have too few runs behind them (xtrtol 3, four runs), and signoff/pending kept ci_cpu
+with the higher figure. The next entry's fix (trtol 3 after DONE) closed it.
 
 **Symptom (the same).** Where does a whole-filter run spend its CPU? **Cause.** The response deck at tt on the tree of
 commit fce3552, stopped at 0.7, 3.75, 4.99 and 7.0 us by `stop when` and timed by `rusage` (one run, nothing else of the
@@ -424,7 +424,11 @@ only roughly; the two tt runs at 3 and 7 had only each other beside them and too
 Every figure moved by at most 0.03 % in fc and 0.005 dB in gain, and no trim code moved. THD moved by 2.1 dB: the
 step control's error at trtol 3 reaches the harmonics at -79 dB, so the THD deck stays at trtol 1 throughout (one
 run, tt only). trtol 3 rather than 7 keeps a margin against the event that stopped runs: after DONE the logic's
-clock still crosses its bridge every period.
+clock still crosses its bridge every period. The clean-clone CI run of commit 120ef50 (which also holds the
+offset-storage latch) took 8,246 CPU-seconds on 8 cores, against 9,626 for the run of commit e6e2627; none of its 24
+whole-filter runs stopped, and its response runs took 341 to 389 s each against 398 to 455 s (README, Run times).
+Eight side by side, the saving is about 14 %, less than the quarter that two runs side by side showed. The remaining
+cost is the search itself, at trtol 1 and about 200 s a run, which the architecture's 8 cycles a bit fix.
 
 ## Latch
 
