@@ -116,14 +116,15 @@ them except where said (from `time`):
 | commit d36b034 (documents, signoff/pending and the amp-mismatch target changed) | 1816 s (30 min 16 s) | 12,680 s | 12,618 s, 62 s |
 | commit e6e2627 (documents and signoff/pending changed) | 1416 s (23 min 36 s) | 9,626 s | 9,579 s, 48 s |
 | commit 120ef50 (trtol 3 after DONE, the offset-storage latch) | 1257 s (20 min 57 s) | 8,246 s | 8,208 s, 38 s |
+| commit b510a7f (documents, signoff/pending and the amp-mismatch target changed) | 1166 s (19 min 26 s) | 7,606 s | 7,572 s, 34 s |
 
-`signoff run` took 1466 s, 1791 s, 1397 s and 1239 s of them. During the first 6 minutes of the first run, one
+`signoff run` took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of them. During the first 6 minutes of the first run, one
 latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
 decks, with the whole-filter runs at xtrtol 1 throughout; every whole-filter run took 20 % to 30 % longer in the
 second (from its deck's to its log's time stamp), with the same trim codes and figures: the same work, done more
 slowly by the machine. In the fourth, the response, untrimmed and slow-supply decks go on at xtrtol 3 once DONE is
 high (doc/design-notes.md, Simulation time); its 18 response runs took 341 to 389 s each, against 398 to 455 s in the
-third run. Review case R20 asks for at most 12,000 CPU-seconds: the fourth run took 8,246, and the same slowing as
+third run. The fifth run gave the same figures as the fourth. Review case R20 asks for at most 12,000 CPU-seconds: the fourth run took 8,246, and the same slowing as
 in the second run (30 %) would bring it to about 10,700. On a 2-core machine 8,246 CPU-seconds are about 69 min of wall
 time, inside the 120 min that CI is given. The 18 response runs, the three untrimmed runs, the two slow-supply runs
 and the THD run went eight side by side. doc/design-notes.md, "Simulation time", says what was shortened and what each
