@@ -495,7 +495,7 @@ against 190.548 mV at the operating point, 0.03 % apart, which moves the residue
 
 **Symptom.** With the offset-storage latch the bench's s1_hold_min reads -0.01 at tt and ff_hot (1.00 before): S1
 opens before CMP crosses. **Cause.** The bench measures S1's gate from the PHI1 fall to CMP's crossing. A tt run
-with those edges printed (a copy of the tree of commit c0dfa0b) put STROBE at 0.13 ns after the PHI1 fall, S1's
+with those edges printed (a copy holding the latch of commit 324fc97 and the bench before c0dfa0b) put STROBE at 0.13 ns after the PHI1 fall, S1's
 opening at 0.80 ns, and CMP at 0.65 or 0.95 ns, by the direction of the decision: S1 opens when the StrongARM's
 outputs have split (dn), as designed, after STROBE has opened the isolation switches, and the larger StrongARM
 brings CMP through the hold latch later than that. **Fix.** None needed: the decision is held on the StrongARM's
