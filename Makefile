@@ -2,7 +2,7 @@
 
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := sieve_tg sieve_amp sieve_trim sieve_bias sieve_clk sieve_ref sieve_latch
+LEAVES := sieve_tg sieve_amp_trim sieve_bias sieve_clk sieve_ref sieve_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/sieve.toml
 CROSSINGS := crossings/crossings.toml
@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings \
+.PHONY: all build netlists layout layout-png rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -21,15 +21,38 @@ all: build
 mismatch: build
 	signoff sim $(CONFIG) response --corner tt
 
-build: netlists rtl
+build: netlists layout rtl
+
+# the drawn amplifier with its trim: Magic runs the layout script, then EXTBlock is added over its rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/sieve_amp_trim.gds
+
+build/layout/sieve_amp_trim.gds: layout/sieve_amp_trim.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd layout && LAYOUT_OUT=../build/layout magic -dnull -noconsole -rcfile $(MAGICRC) sieve_amp_trim.tcl \
+		< /dev/null > ../build/layout/sieve_amp_trim.log 2>&1
+	@grep '^LAYOUT' build/layout/sieve_amp_trim.log
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/sieve_amp_trim.log)"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	cd build/xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o . -N $*.spice ../../$<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the trim DAC's unit array is typed out by its script (a regular array) and committed beside it
+xschem/sieve_trim_array.sch: xschem/trim_array.py
+	python3 $<
+
+build/xschem/sieve_amp_trim.spice: xschem/sieve_trim_array.sch xschem/sieve_trim_array.sym
+
+# the layout's picture for the datasheet, committed in doc/
+layout-png: build/layout/sieve_amp_trim.gds
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/sieve_amp_trim_layout.png
 
 rtl: build/rtl/sieve_cal.vvp
 
@@ -49,9 +72,10 @@ build/rtl/sieve_cal_tb.vvp: rtl/sieve_cal.sv tests/rtl/sieve_cal_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# every configuration in signoff/ runs whole; the target fails if any of them fails
 signoff: build
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run $(CONFIG)
+	@rc=0; for c in $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml))); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # block benches, one corner at a time (CORNER=ss_cold and so on)
 # review case R14: the input CM window at ss_cold and at the passives-against-transistors crossing

@@ -2,8 +2,7 @@
 .param vcm=0.75
 .csparam level_cm={vcm}
 .csparam level_vdd={vdd}
-.include ../build/xschem/sieve_amp.spice
-.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_amp_trim.spice
 .include ../build/xschem/sieve_bias.spice
 .option method=gear reltol=1e-4
 
@@ -12,10 +11,8 @@ Vsupply VSUP 0 {vdd}
 Rsupply VSUP VDD 2
 Vibias VDD VDDB 0
 Viamp VDD VDDA 0
-Vitrim VDD VDDT 0
 Xbias VDDB 0 VBN VBP sieve_bias
-Xamp VDDA 0 INP INN OUTP OUTN VBN VBP TAILP TAILN sieve_amp
-Xtrim VDDT 0 VBN TAILP TAILN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sieve_trim
+Xamp VDDA 0 INP INN OUTP OUTN VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sieve_amp_trim
 
 * differential input through the source impedance of node 4 (1 pF)
 Vcm CM 0 {vcm}
@@ -104,7 +101,7 @@ alter vdn acphase = 0
 op
 let io = -i(vsupply)
 let ib = i(vibias)
-let ia = i(viamp) + i(vitrim)
+let ia = i(viamp)
 let ocm = (v(outp) + v(outn)) / 2
 echo "idd_total = $&io"
 echo "idd_bias = $&ib"

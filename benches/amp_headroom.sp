@@ -2,8 +2,7 @@
 .param vcm=0.75
 .csparam level_cm={vcm}
 .csparam level_vdd={vdd}
-.include ../build/xschem/sieve_amp.spice
-.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_amp_trim.spice
 .include ../build/xschem/sieve_bias.spice
 .include ../spice/sieve_gain.spice
 .option method=gear reltol=1e-4
@@ -40,10 +39,10 @@ Cloadn OUTN 0 0.5p
 
 .control
 * margin = |vds| - vdss, vdss read from the PSP operating point
-set nsrc = ( xamp.xm4p xamp.xm4n xbias.xmdp )
-set nsnk = ( xamp.xm3p xamp.xm3n xbias.xmbp xtrim.xmup0 xtrim.xmup1 xtrim.xmup2 xtrim.xmup3 xtrim.xmup4 xtrim.xmup5 xtrim.xmun0 xtrim.xmun1 xtrim.xmun2 xtrim.xmun3 xtrim.xmun4 xtrim.xmun5 )
-set ninfo = ( xamp.xm1p xamp.xm1n xamp.xm6p xamp.xm6n )
-set pinfo = ( xamp.xm2p xamp.xm2n )
+set nsrc = ( xamp.xm4pa xamp.xm4pb xamp.xm4na xamp.xm4nb xbias.xmdp )
+set nsnk = ( xamp.xtrim.xmtp0 xamp.xtrim.xmtn0 xbias.xmbp xamp.xtrim.xmup0_0 xamp.xtrim.xmup1_0 xamp.xtrim.xmup2_0 xamp.xtrim.xmup3_0 xamp.xtrim.xmup4_0 xamp.xtrim.xmup5_0 xamp.xtrim.xmun0_0 xamp.xtrim.xmun1_0 xamp.xtrim.xmun2_0 xamp.xtrim.xmun3_0 xamp.xtrim.xmun4_0 xamp.xtrim.xmun5_0 )
+set ninfo = ( xamp.xm1pa xamp.xm1na xamp.xm6p xamp.xm6n )
+set pinfo = ( xamp.xm2pa xamp.xm2na )
 let worst_center = 1
 let worst_ends = 1
 let nfail = 0
@@ -93,7 +92,7 @@ foreach shift -0.03 0 0.03
       alter vinn dc = vn
       op
       echo "cm $&cm code $code case $cname"
-      print v(outp) v(outn) v(x1.tailp) v(x1.tailn) v(x1.xamp.shiftp) v(x1.xamp.shiftn)
+      print v(outp) v(outn) v(x1.xamp.tailp) v(x1.xamp.tailn) v(x1.xamp.shiftp) v(x1.xamp.shiftn)
       foreach d $nsrc
         let m = abs(@n.x1.{$d}.nsg13_lv_pmos[vds]) - @n.x1.{$d}.nsg13_lv_pmos[vdss]
         let ids = abs(@n.x1.{$d}.nsg13_lv_pmos[ids])

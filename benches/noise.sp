@@ -1,7 +1,6 @@
 * noise: output noise density of the amplifier at its operating point, trim at code 32
 .param vcm=0.75
-.include ../build/xschem/sieve_amp.spice
-.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_amp_trim.spice
 .include ../build/xschem/sieve_bias.spice
 .include ../spice/sieve_gain.spice
 

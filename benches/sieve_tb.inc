@@ -7,8 +7,7 @@
 .include ../spice/sieve_gain.spice
 .include ../spice/sieve_logic.spice
 .include ../build/xschem/sieve_tg.spice
-.include ../build/xschem/sieve_amp.spice
-.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_amp_trim.spice
 .include ../build/xschem/sieve_bias.spice
 .include ../build/xschem/sieve_clk.spice
 .include ../build/xschem/sieve_ref.spice

@@ -1,7 +1,6 @@
 * startup: bias and amplifier from a VDD ramp
 .param vcm=0.75
-.include ../build/xschem/sieve_amp.spice
-.include ../build/xschem/sieve_trim.spice
+.include ../build/xschem/sieve_amp_trim.spice
 .include ../build/xschem/sieve_bias.spice
 .include ../spice/sieve_gain.spice
 .option method=gear reltol=1e-4

@@ -1,0 +1,76 @@
+* amp_cm: closed gain of the drawn sieve_amp_trim at codes 0, 32 and 63 across the input CM window
+* The amplifier with its trim (extracted where signoff/amp.toml lists its layout), biased by sieve_bias, its inputs
+* driven through a closed sieve_tg from node 4's capacitance (C4, 1 pF), its outputs loaded as in the filter (next
+* stage, C6 into node 2, the latch's sampling caps). Figure: the largest change of the 1 kHz differential gain
+* over CM 0.72, 0.75 and 0.78 V, relative to the gain at 0.75 V, over the three codes (the README's port table).
+.param vcm=0.75
+.csparam level_vdd={vdd}
+.include ../build/xschem/sieve_amp_trim.spice
+.include ../build/xschem/sieve_bias.spice
+.include ../build/xschem/sieve_tg.spice
+.option method=gear reltol=1e-4
+
+Vsupply VDD 0 {vdd}
+Xbias VDD 0 VBN VBP sieve_bias
+Xamp VDD 0 INP INN OUTP OUTN VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sieve_amp_trim
+
+* inputs: node 4 (C4) through the closed switch S4
+Vcm CM 0 {vcm}
+Vdp N4P CM dc 0 ac 0.5
+Vdn CM N4N dc 0 ac 0.5
+Xs4p N4P INP VDD 0 VDD 0 sieve_tg
+Xs4n N4N INN VDD 0 VDD 0 sieve_tg
+C4p INP 0 1p
+C4n INN 0 1p
+
+* outputs: next stage, C6 into node 2, latch
+Cnextp OUTP 0 0.5p
+Cnextn OUTN 0 0.5p
+C6p OUTP N2P 2.5p
+C6n OUTN N2N 2.5p
+C2p N2P 0 0.5p
+C2n N2N 0 0.5p
+Rn2p N2P 0 1g
+Rn2n N2N 0 1g
+Clatp OUTP 0 0.1p
+Clatn OUTN 0 0.1p
+
+* trim bits
+Vt0 TRIM0 0 0
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 0
+Vt3 TRIM3 0 0
+Vt4 TRIM4 0 0
+Vt5 TRIM5 0 0
+
+.control
+let worst = 0
+foreach code 0 32 63
+  foreach bit 0 1 2 3 4 5
+    let vbit = level_vdd * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vt{$bit} dc = $&vbit
+  end
+  let g = vector(3)
+  let i = 0
+  foreach cm 0.72 0.75 0.78
+    alter vcm dc = $cm
+    ac lin 1 1k 1k
+    let g[i] = real(v(outp) - v(outn))
+    let i = i + 1
+  end
+  let dlo = 100 * abs(g[0] - g[1]) / g[1]
+  let dhi = 100 * abs(g[2] - g[1]) / g[1]
+  let gmid = g[1]
+  echo "gain_code$code = $&gmid"
+  echo "cm_low_pct_code$code = $&dlo"
+  echo "cm_high_pct_code$code = $&dhi"
+  if dlo > worst
+    let worst = dlo
+  end
+  if dhi > worst
+    let worst = dhi
+  end
+end
+echo "gain_cm_change_pct = $&worst"
+.endc
+.end

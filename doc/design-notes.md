@@ -508,3 +508,48 @@ inputs once STROBE rises; the figure stays as the bench prints it.
 - A first operating point of the ladder with the slow models gave k = 0.970468, a solution that had not converged;
   reltol=1e-4 gives 0.969697.
 - In ngspice's control language `>` redirects output, so `let a = b > x` wrote files. The benches use `gt` and `lt`.
+
+## Drawn amplifier
+
+The amplifier and its trim DAC are one leaf, sieve_amp_trim (xschem/sieve_amp_trim.sch with the unit array
+xschem/sieve_trim_array.sch that xschem/trim_array.py types out), drawn by layout/sieve_amp_trim.tcl. Splitting the
+matched devices into separate instances (each pair, follower and top source in two halves A and B; 176 separate
+units) and dropping the estimated wire loads of the old schematic left the filter where it was: the response bench
+on the schematic (`signoff sim signoff/sieve.toml response --samples 0`, on the tree of this change before the
+layout was added) found codes 32, 29 and 36 and 0.99493, 1.0033 and 0.98679 MHz at tt, ss_cold and ff_hot, every
+row met; amp_headroom at ss_cold kept 0.113 V at the window's centre and 0.087 V at its ends.
+
+Failures met while drawing it (`signoff run signoff/amp.toml --only drc,lvs,pex`):
+- LVS: 2 rppd in the layout against 3. The SHIFTP line crossed the left dummy resistor's top contact, which is on
+  VSS, and so shorted RLP. The dummy bars now sit 1.4 um higher, clear of the lines that cross them.
+- LVS: one more parallel NMOS in the layout, on VSS, VSS and VBN. Netgen drops a dummy only when all its terminals
+  are on one net, and the array's dummies had their gates on the row's VBN rail. Each dummy unit's gate bar now
+  joins its source strip; the VBN rail covers the active units only and is fed from the bus on Metal2 over the
+  dummy column.
+- DRC LU.a: the top sources' 20 um fingers were more than 20 um from the single n-tap strip above them. A second
+  strip runs under them.
+- DRC V1.c1 and M2.c1 at the VBN feed: the via sat at the end of a 0.26 um pad. The pad is 0.4 um long now.
+
+## Gain across the input CM window
+
+Symptom: amp.toml's own row (amp_cm, the closed gain at codes 0, 32 and 63 between CM 0.72 and 0.78 V, relative to
+0.75 V where calibration runs) gives 0.969 % at tt, 0.777 % at ff_hot and 1.266 % at ss_cold, all at code 63,
+against 1 % (`signoff sim signoff/amp.toml amp_cm` on the extracted amplifier; the schematic gives the same). At
+codes 0 and 32 the change is at most 0.80 %.
+
+Cause, from operating points at ss_cold, code 63 (a diagnostic deck in a scratch copy): the gain rises with the CM,
+2.55 % over the 60 mV window. The tail units' current rises 3.4 % as the tail node rises 53 mV (gds/Id 0.65/V),
+which takes current from the followers (-9 %) and lowers gm2, so x = Gm1/gm2 rises; the level shifter's gain A
+rises 1.5 % as its current, SHIFT/RL, follows the input. With ideal current sources in place of the units the
+change is 0.60 %; with an ideal M4 it is 1.18 %.
+
+Attempts, each on the schematic netlist at ss_cold (`signoff sim signoff/amp.toml amp_cm --schematic` in a scratch
+copy of the tree of this change):
+1. Units and the bias mirror (MB, MBP) at L 6 um, W 6.4 um: 1.195 %. At L 10 um gds/Id is still 0.45/V.
+2. Units and the bias mirror 4x wide at L 3 um, for more drain margin: 1.247 %.
+3. The level shifter M6 2x and 4x wide: 1.130 % and 1.077 %, with G 3 % and 5 % higher at every code, which moves
+   code 0 above the range the trim must cover (doc/design-notes.md, Trim range).
+M4 and its bias mirror at L 1 um made it worse (1.385 %). The row stays in signoff/pending with its figure. Meeting
+it needs a tail whose current does not follow the CM (a cascode, for which the tail has no headroom at ss_cold,
+or a follower current that tracks the tail current) and a shifter current that does not follow SHIFT: a redesign
+of the amplifier, its range and its corners, not a change to its drawing.
