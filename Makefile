@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -21,7 +21,7 @@ all: build
 mismatch: build
 	signoff sim $(CONFIG) response --corner tt
 
-build: netlists layout rtl
+build: netlists layout extracted rtl
 
 # the drawn amplifier with its trim: Magic runs the layout script, then EXTBlock is added over its rppd
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -49,6 +49,15 @@ xschem/sieve_trim_array.sch: xschem/trim_array.py
 	python3 $<
 
 build/xschem/sieve_amp_trim.spice: xschem/sieve_trim_array.sch xschem/sieve_trim_array.sym
+
+# the netlist that the filter's runs simulate: Magic's extraction (signoff extract, capacitance only) with the
+# parallel fingers of each device merged (layout/merge_parallel.py), which signoff checks against the schematic
+extracted: build/extracted/sieve_amp_trim.merged.spice
+
+build/extracted/sieve_amp_trim.merged.spice: build/layout/sieve_amp_trim.gds build/xschem/sieve_amp_trim.spice \
+		layout/merge_parallel.py
+	signoff extract signoff/amp.toml sieve_amp_trim
+	python3 layout/merge_parallel.py build/extracted/sieve_amp_trim.spice $@
 
 # the layout's picture for the datasheet, committed in doc/
 layout-png: build/layout/sieve_amp_trim.gds
@@ -79,9 +88,10 @@ signoff: build
 
 # block benches, one corner at a time (CORNER=ss_cold and so on)
 # review case R14: the input CM window at ss_cold and at the passives-against-transistors crossing
+# it reads each device's operating point by name, which only the schematic keeps (--schematic)
 amp-headroom: build
-	signoff sim $(CONFIG) amp_headroom --corner ss_cold
-	signoff sim $(CROSSINGS) amp_headroom --corner ss_cold_pbcs
+	signoff sim $(CONFIG) amp_headroom --corner ss_cold --schematic
+	signoff sim $(CROSSINGS) amp_headroom --corner ss_cold_pbcs --schematic
 
 # review case R19: the trim range against the corner spread and 4 sigma of the gain's and the latch's mismatch at
 # ss_cold and ff_hot: amp_gain with 30 samples, latch_decide with 10 (a latch sample takes 5 to 10 CPU-minutes);
@@ -95,8 +105,11 @@ amp-mismatch: build
 # each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml);
 # outside CI
 CROSS_CORNERS := ss_cold ff_hot_low ss_cold_pbcs ff_hot_pwcs
+# (amp_headroom reads devices by name, so it runs on the schematic; the others on the extracted amplifier)
 crossings: build
-	signoff sim $(CROSSINGS) amp_headroom amp_gain latch_decide clk_phases ref_ladder startup response \
+	signoff sim $(CROSSINGS) amp_headroom --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) --samples 0 \
+	  --schematic --out build/crossings/schematic
+	signoff sim $(CROSSINGS) amp_gain latch_decide clk_phases ref_ladder startup response \
 	  --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) --samples 0 --out build/crossings
 
 amp-gain: build

@@ -59,16 +59,24 @@ there.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys,
-Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, xschem, Magic, KLayout's Python
+module (`$PYTHON_EXE`), Icarus Verilog, Yosys, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
+sign-off tool. There are two configurations, and `make test` runs `signoff run` on each:
+`signoff/amp.toml` (kind analog: the drawn amplifier with its trim, its DRC, LVS, extraction, its own row and its
+planted layout fault) and `signoff/sieve.toml` (kind models: every row of the specification on the whole filter).
+The last line of each run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`; `SIGNOFF FAIL` means that something failed that is not listed there,
+and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either run fails.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, compiles the logic, and runs the whole filter at typical once, with no mismatch sample (the response bench, `--samples 0`), printing its figures |
+| `make` | Netlists the leaf cells, draws and extracts the amplifier with its trim, compiles the logic, and runs the whole filter at typical once, with no mismatch sample (the response bench, `--samples 0`), printing its figures |
+| `make layout` | Runs layout/sieve_amp_trim.tcl in Magic: build/layout/sieve_amp_trim.gds, and the layout figures it prints (largest N+-to-tie distance, least space beside a wide line, size) |
+| `make extracted` | Magic's extraction of the drawn amplifier (`signoff extract`, capacitance only) with each device's parallel fingers merged by layout/merge_parallel.py: the netlist that the filter's runs simulate |
+| `make layout-png` | Redraws doc/sieve_amp_trim_layout.png from the GDS (KLayout) |
 | `make mismatch` | The response bench at typical with the rows' mismatch samples |
-| `make test` | What CI runs: the measurement and logic tests, then `signoff run signoff/sieve.toml` over every corner and mismatch sample, after printing `signoff/pending` |
-| `make amp-headroom` | Review case R14: the amplifier's current-source margins over the input CM window, at ss_cold and at the passives-against-transistors crossing |
+| `make test` | What CI runs: the measurement and logic tests, then `signoff run` on signoff/amp.toml and on signoff/sieve.toml (every corner and mismatch sample), after printing `signoff/pending` |
+| `make amp-headroom` | Review case R14: the amplifier's current-source margins over the input CM window, at ss_cold and at the passives-against-transistors crossing; on the schematic, whose devices it reads by name |
 | `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs, which fails if the range falls short (doc/design-notes.md, Trim range); outside CI |
 | `make crossings` | Each block's shortest bench once at ss_cold and at the three crossings of `crossings/crossings.toml`; outside CI |
 | `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
@@ -104,6 +112,41 @@ bias of each pass compensated. The search takes 122 cycles from the release of R
 The whole filter's figures are taken after calibration. The supply current (idd_ma) is the mean current from VDD
 while the pulse response settles; it leaves out the calibration logic, which runs in Icarus through ngspice's
 d_cosim and draws no current there.
+
+## Drawn amplifier
+
+The amplifier with its trim DAC is one drawn leaf, sieve_amp_trim: xschem/sieve_amp_trim.sch (with the unit array
+xschem/sieve_trim_array.sch) is its LVS reference, and layout/sieve_amp_trim.tcl draws it in Magic from the kit's
+device generators with Metal1 to Metal3 straps. The bias and every other block stay schematics.
+
+![layout](doc/sieve_amp_trim_layout.png)
+
+- Trim units: 176 units (W 3.2 um, L 3 um) in 8 rows of 22, a ring of dummies around them. Every bit's units and
+  each half's fixed tail units lie point-symmetric about the array's centre, so the two halves' units of a bit
+  share that centroid; bit 0 (one unit a half) and the 25th fixed unit of each half sit on the four centre cells.
+  Each row carries its units' drains on Metal2 tracks to vertical buses at the right.
+- Amplifier, each row mirror-symmetric about the array's centre line: the pair M1 (P N N P, a dummy at each end)
+  with the level shifters M6P and M6N outside it; the followers M2 in four n-wells (P N N P), each well on its own
+  output with a dummy at each end; the top sources M4 (P N N P, dummies at the ends) in one n-well with an n-tap
+  strip above and below the 20 um fingers. The loads RLP and RLN and the degeneration RDEG are rppd bars in one
+  row between two dummy bars.
+- Steering switches in two rows (P, and N as its mirror) with the TRIM and TRIMB lines between them, the six
+  complement inverters at their left; substrate ties between every switch pair.
+
+Layout figures, printed by the script from its own geometry (`make layout`, tree of commit 79d0250): size 122.7 x
+114.7 um; the largest distance from any part of an N+ area outside a well to a substrate tie 11.66 um (LU.b: 20 um);
+the least space beside a wide line 0.220 um, beside a 0.4 um VSS rail on Metal1 (0.22 um needed). The kit's DRC
+finds no error and LVS matches (`signoff run signoff/amp.toml`, same tree; area 14,072 um2).
+
+The block's own row (amp.toml, bench amp_cm, on the extracted amplifier): the closed gain at codes 0, 32 and 63
+changes across the input CM window 0.72 to 0.78 V, relative to its value at 0.75 V where calibration runs, by at most
+0.969 % at tt, 1.266 % at ss_cold and 0.777 % at ff_hot, each at code 63, against 1 %. ss_cold misses, and the row is
+in signoff/pending with three attempts (doc/design-notes.md, Gain across the input CM window).
+
+The filter's runs simulate Magic's extraction (capacitance only, 420 capacitors) with the parallel fingers of each
+device merged into one device (574 fingers into 64 devices; `make extracted`). Merging keeps every capacitance and
+each device's total W, L and junction areas; the kit's mismatch scales with a device's total area, so a merged bit
+draws the spread that its units' sum would. signoff checks the merged netlist against the schematic.
 
 ## Run times
 

@@ -553,3 +553,17 @@ M4 and its bias mirror at L 1 um made it worse (1.385 %). The row stays in signo
 it needs a tail whose current does not follow the CM (a cascode, for which the tail has no headroom at ss_cold,
 or a follower current that tracks the tail current) and a shifter current that does not follow SHIFT: a redesign
 of the amplifier, its range and its corners, not a change to its drawing.
+
+## Extracted amplifier in the filter's runs
+
+Symptom: with the drawn amplifier, the response bench at tt ran for more than 19 minutes on Magic's extraction
+(stopped there), and 8 min 51 s on the schematic with the matched devices split, against about 6 minutes before.
+Cause: Magic extracts every finger and every trim unit as its own MOS, 574 devices, and the split schematic has 228
+instances, where the old schematic had 38 multi-finger devices; ngspice evaluates each.
+Fix: the filter's configuration simulates Magic's netlist with each device's parallel fingers merged
+(layout/merge_parallel.py: same model, gate, bulk, drain-source pair, L and W per finger; W, NG and junction areas
+add up; every capacitor kept): 64 devices and 420 capacitors. The response bench then took about 3.5 minutes a
+corner, three corners side by side (`signoff sim signoff/sieve.toml response --samples 0`, a copy of the tree of
+this change): codes 32, 29 and 36, fc 0.99916, 1.0068 and 0.99198 MHz, attenuation at 6 MHz 28.98, 28.98 and 28.94 dB,
+supply rejection 57.9, 69.5 and 58.8 dB (108 to 110 dB on the symmetric schematic: the drawn halves differ in their
+wiring capacitance). amp_gain gave the same gains as the schematic (0.97165 at code 32, tt).
