@@ -101,8 +101,12 @@ bench at one corner on the tree of the commit that made the change.
      - No configuration checks a drawn amplifier; the stopband row could pass on its schematic
      - A configuration of kind analog for the amplifier with its trim DAC (DRC, LVS, its own row), and the response
        bench behind the stopband row on the extracted amplifier at every corner
-     - signoff/pending, key amp_layout, holds the rule until the layout exists
-     - Not built yet (release 2, part 2)
+     - signoff/amp.toml (DRC, LVS, extraction, the row gain_cm_window, the planted fault switch_off_tail);
+       signoff/sieve.toml gives sieve_amp_trim its layout and its extracted netlist, so the response bench behind
+       the stopband row runs on the extracted amplifier at every corner and mismatch sample
+     - Closed: in the CI run of commit 1b3633e the kit's DRC finds no error, LVS matches, and the stopband row is
+       met on the extracted amplifier, 28.937 to 28.988 dB at 6 MHz over the three corners and their fifteen
+       mismatch samples (at least 26). The block's own row misses at ss_cold (1.266 %) and is in signoff/pending
    * - R13
      - medium
      - Lowering TRIM_OVR after an override start leaves an untrimmed filter with DONE high

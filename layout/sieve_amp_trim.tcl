@@ -53,7 +53,7 @@ proc nplus {x1 y1 x2 y2} { lappend ::nplus [list $x1 $y1 $x2 $y2] }
 # tail units of the P and N halves (TAILP, TAILN), A..F bits 0..5 of the P half (DP0..DP5), a..f of the N half.
 # Every net's units are point-symmetric about the array's centre, so each bit's units of the two halves share
 # that centroid; bit 0 (one unit a half) and the 25th fixed unit of each half sit on the four centre cells.
-# Row 0 is the bottom row. Made by hand and checked by the script below (counts and centroids printed).
+# Row 0 is the bottom row. Made by hand; the script prints each net's unit count and centroid below.
 set map {
     FfFfFfFfFfFfFfFfFfFfFf
     FfEeFfEeFfEeeEfFeEfFeE
@@ -121,6 +121,17 @@ for {set i 0} {$i < $NR} {incr i} {
         lappend bustrack($ch) $yc
     }
 
+}
+# the array's map checked: units per net, and each net's centroid from the array's centre (in unit pitches)
+foreach ch [lsort [array names netof]] {
+    set n 0 ; set sr 0.0 ; set sc 0.0
+    for {set r 0} {$r < 8} {incr r} {
+        set line [lindex $map $r]
+        for {set c 0} {$c < 22} {incr c} {
+            if {[string index $line $c] eq $ch} { incr n ; set sr [expr {$sr + $r}] ; set sc [expr {$sc + $c}] }
+        }
+    }
+    puts [format "LAYOUT array %-5s units %2d centroid %+.3f %+.3f" $netof($ch) $n [expr {$sr/$n - 3.5}] [expr {$sc/$n - 10.5}]]
 }
 # left buses: VSS on Metal1, VBN on Metal2
 set ytop [expr {$Y0 + ($NR-1)*$UY + 3.68}]
@@ -422,11 +433,15 @@ foreach {nm l i} {RDUML 73.4 0 RLP 73.4 1 RDEG 13.0 2 RLN 73.4 3 RDUMR 73.4 4} {
 W metal1 $AXR [expr {$Y0-1.05}] [expr {$XR0+2.5*4+1.2}] [expr {$Y0-0.65}]
 # SHIFT lines: from the shifters to the loads' top contacts (SHIFTN steps down onto RLN's contact)
 R metal2 35.3 [expr {$yt(SHIFTP)-0.13}] [expr {$rx(RLP)+0.2}] [expr {$yt(SHIFTP)+0.13}]
-R metal2 [expr {$m6x(N)+0.5}] [expr {$yt(SHIFTN)-0.13}] [expr {$rx(RLN)+0.43}] [expr {$yt(SHIFTN)+0.13}]
+# SHIFTN runs on to the left past its shifter, so that the two SHIFT lines are of equal length
+set lshift [expr {$rx(RLP) + 0.2 - 35.3}]
+R metal2 [expr {$rx(RLN) + 0.43 - $lshift}] [expr {$yt(SHIFTN)-0.13}] [expr {$rx(RLN)+0.43}] [expr {$yt(SHIFTN)+0.13}]
 R metal2 [expr {$rx(RLN)-0.43}] [expr {$rtop(RLN)-0.1}] [expr {$rx(RLN)+0.43}] [expr {$yt(SHIFTN)+0.13}]
 # tail lines: from the pair's sources past their buses; TAILP onto RDEG's top contact, TAILN down on Metal3
-R metal2 $m1l [expr {$yt(TAILP)-0.13}] $rx(RDEG) [expr {$yt(TAILP)+0.13}]
+# TAILN turns down on Metal3 to RDEG's bottom contact; TAILP starts that much further left, for equal lengths
 set xtn [expr {$rx(RDEG) - 1.6}]
+set ltail [expr {$yt(TAILN) - $rbot(RDEG) + 1.6}]
+R metal2 [expr {$m1l - $ltail}] [expr {$yt(TAILP)-0.13}] $rx(RDEG) [expr {$yt(TAILP)+0.13}]
 R metal2 $m1l [expr {$yt(TAILN)-0.13}] [expr {$xtn+0.2}] [expr {$yt(TAILN)+0.13}]
 V2 $xtn $yt(TAILN)
 R metal3 [expr {$xtn-0.13}] [expr {$rbot(RDEG)-0.13}] [expr {$xtn+0.13}] [expr {$yt(TAILN)+0.2}]

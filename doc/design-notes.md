@@ -529,6 +529,11 @@ Failures met while drawing it (`signoff run signoff/amp.toml --only drc,lvs,pex`
 - DRC LU.a: the top sources' 20 um fingers were more than 20 um from the single n-tap strip above them. A second
   strip runs under them.
 - DRC V1.c1 and M2.c1 at the VBN feed: the via sat at the end of a 0.26 um pad. The pad is 0.4 um long now.
+- Review of the drawing against the issue: the SHIFT lines of the two halves were 80 and 54 um long, and TAILN ran
+  15 um further than TAILP (its turn down to RDEG on Metal3). SHIFTN now runs on past its shifter and TAILP starts
+  further left, so each pair is of equal length; the response bench at the three corners (`signoff sim
+  signoff/sieve.toml response --samples 0`, a copy of the tree of this change) found the same codes, fc 0.99907,
+  1.0067 and 0.99189 MHz, and supply rejection 58.2, 70.6 and 59.1 dB (57.9, 69.5 and 58.8 before).
 
 ## Gain across the input CM window
 
