@@ -6,13 +6,15 @@ which more than doubles the filter's simulation time. MOS lines with the same mo
 (either way round), L and W per finger are one device here: W, NG and the junction areas and perimeters add up.
 Every other line (resistors, capacitors, the subcircuit's frame) is kept as it is, so all of Magic's capacitance
 stays. The kit's mismatch scales as 1/sqrt(m*l*w) with the total W, so a merged device draws the spread of the sum
-of its fingers.
+of its fingers. Dummies with every terminal on one net (MOS and resistors) are left out: no voltage ever lies
+across them, so they carry no current and no charge moves in them.
 
     python3 layout/merge_parallel.py IN.spice OUT.spice
 """
 import sys
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RES = ("rppd",)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -44,8 +46,15 @@ def merge(text):
     if not any(l.lower().startswith(".subckt") for l in lines) or not any(l.lower().startswith(".ends") for l in lines):
         raise ValueError("no .subckt ... .ends frame")
     groups, order, kept = {}, [], []
+    dropped = 0
     for line in lines:
         words = line.split()
+        if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS and len({words[1], words[2], words[3], words[4]}) == 1:
+            dropped += 1
+            continue
+        if len(words) >= 5 and words[0][0] in "Xx" and words[4] in RES and words[1] == words[2] == words[3]:
+            dropped += 1
+            continue
         if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS:
             name, d, g, s, b, model = words[:6]
             params = {}
@@ -92,7 +101,7 @@ def merge(text):
                    f" ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p pd={grp['pd'] * 1e6:.6g}u"
                    f" ps={grp['ps'] * 1e6:.6g}u{extra}")
     n_in = sum(1 for l in lines if len(l.split()) >= 6 and l.split()[5] in MOS)
-    return "\n".join(out) + "\n", n_in, len(order)
+    return "\n".join(out) + "\n", n_in, len(order), dropped
 
 
 def main(argv):
@@ -100,11 +109,12 @@ def main(argv):
         sys.exit(__doc__)
     with open(argv[1]) as f:
         text = f.read()
-    merged, n_in, n_out = merge(text)
+    merged, n_in, n_out, dropped = merge(text)
     with open(argv[2], "w") as f:
-        f.write(f"* {argv[2]}: written by layout/merge_parallel.py from {argv[1]} ({n_in} MOS fingers -> {n_out} devices)\n")
+        f.write(f"* {argv[2]}: written by layout/merge_parallel.py from {argv[1]} ({n_in} MOS fingers -> {n_out} devices,"
+                f" {dropped} dummies on one net left out)\n")
         f.write(merged)
-    print(f"{argv[2]}: {n_in} MOS fingers merged into {n_out} devices")
+    print(f"{argv[2]}: {n_in} MOS fingers merged into {n_out} devices; {dropped} dummies on one net left out")
 
 
 if __name__ == "__main__":

@@ -21,8 +21,8 @@ def param(words, key):
 
 
 def test_three_fingers_one_device():
-    merged, n_in, n_out = mp.merge(CASE.read_text())
-    assert (n_in, n_out) == (5, 3)
+    merged, n_in, n_out, dropped = mp.merge(CASE.read_text())
+    assert (n_in, n_out, dropped) == (8, 4, 3)
     d = devices(merged)
     x1 = d["X1"]
     # three fingers of 3.2 um on OUT/VSS, one of them written source first: W and NG add up
@@ -38,10 +38,19 @@ def test_three_fingers_one_device():
 
 
 def test_other_lines_kept():
-    merged, _, _ = mp.merge(CASE.read_text())
+    merged, _, _, _ = mp.merge(CASE.read_text())
     assert "Cw0 OUT VSS 1.5e-15" in merged
     assert "X9 OUT VSS VSS rppd l=13u w=1u" in merged
     assert merged.splitlines()[-1].startswith(".ends")
+
+
+def test_dummies_on_one_net_left_out():
+    merged, _, _, _ = mp.merge(CASE.read_text())
+    d = devices(merged)
+    # the NMOS and PMOS dummies with all four terminals on one net, and the resistor with both ends on VSS, go;
+    # a device with only drain and source on one net stays
+    assert "X6" not in d and "X7" not in d and not any(l.startswith("X10 ") for l in merged.splitlines())
+    assert "X8" in d
 
 
 def test_garbled_inputs_fail():

@@ -28,6 +28,7 @@ C {devices/lab_pin.sym} 80 -600 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 120 -600 0 1 {name=l3 lab=VDD}
 N 120 -570 120 -500 {lab=OUTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M4PB w=80u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M4PB: the other half of M4P, sized as M4PA, for the common-centroid row} 360 -645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l5 lab=VBP}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l6 lab=VDD}
@@ -39,6 +40,7 @@ C {devices/lab_pin.sym} 80 -400 0 0 {name=l7 lab=INN}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l8 lab=VSS}
 N 120 -370 120 -300 {lab=TAILN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=M1NB w=26u l=0.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1NB: the other half of M1N, sized as M1NA, for the common-centroid row} 360 -445 0 0 0.2 0.2 {}
 N 320 -430 320 -500 {lab=OUTP}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l9 lab=INN}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l10 lab=VSS}
@@ -56,6 +58,7 @@ C {devices/lab_pin.sym} 520 -370 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l14 lab=OUTP}
 N 480 -400 480 -250 {lab=SHIFTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=M2PB w=19u l=0.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2PB: the other half of M2P, sized as M2PA, for the common-centroid row} 760 -445 0 0 0.2 0.2 {}
 N 720 -430 720 -500 {lab=OUTP}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l16 lab=OUTP}
@@ -80,6 +83,7 @@ C {devices/lab_pin.sym} 1080 -600 0 0 {name=l23 lab=VBP}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l24 lab=VDD}
 N 1120 -570 1120 -500 {lab=OUTN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M4NB w=80u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M4NB: the other half of M4N, sized as M4NA, for the common-centroid row} 1360 -645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -630 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l26 lab=VBP}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l27 lab=VDD}
@@ -91,6 +95,7 @@ C {devices/lab_pin.sym} 1080 -400 0 0 {name=l28 lab=INP}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l29 lab=VSS}
 N 1120 -370 1120 -300 {lab=TAILP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M1PB w=26u l=0.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1PB: the other half of M1P, sized as M1PA, for the common-centroid row} 1360 -445 0 0 0.2 0.2 {}
 N 1320 -430 1320 -500 {lab=OUTN}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l30 lab=INP}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l31 lab=VSS}
@@ -108,6 +113,7 @@ C {devices/lab_pin.sym} 1520 -370 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l35 lab=OUTN}
 N 1480 -400 1480 -250 {lab=SHIFTN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=M2NB w=19u l=0.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2NB: the other half of M2N, sized as M2NA, for the common-centroid row} 1760 -445 0 0 0.2 0.2 {}
 N 1720 -430 1720 -500 {lab=OUTN}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l37 lab=OUTN}

@@ -24,38 +24,40 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, kit devices, estimated wire and plate
-loads), simulated in ngspice with the calibration logic in Icarus, at the corner's process, supply and temperature.
-All are from one run of `.ci/run` on a clean clone of commit 120ef50 with an empty HOME (its spec/table.md and each
-run's post.log and run.log).
+Every figure below is from one run of `.ci/run` on a clean clone of commit de9c78f with an empty HOME (its
+spec/table.md and each run's post.log and run.log). The amplifier with its trim DAC is simulated as drawn: Magic's
+extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
+Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
+runs them with the calibration logic in Icarus, at the corner's process, supply and temperature.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99675 | 1.0049 | 0.98879 | 0.9934 to 0.9967 (tt), 1.0040 to 1.0056 (ss_cold), 0.9829 to 0.9900 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.336 | -0.093 | -0.386 to -0.092 |
-| Attenuation at 6 MHz (dB) | at least 26 | 29.00 | 29.00 | 28.97 | 28.965 to 29.003 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 109 | 108 | 110 | 53.8 to 75.7 (tt), 53.8 to 75.3 (ss_cold), 53.6 to 68.7 (ff_hot); the nominal runs are symmetric |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.11 | | | |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99907 | 1.0067 | 0.99189 | 0.9929 to 0.9990 (tt), 1.0029 to 1.0078 (ss_cold), 0.9799 to 0.9924 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.337 | -0.093 | -0.384 to -0.095 |
+| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.98 | 28.94 | 28.938 to 28.989 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 58.2 | 70.6 | 59.1 | 52.5 to 57.4 (tt), 52.5 to 61.4 (ss_cold), 52.2 to 56.2 (ff_hot) |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.44 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.492 to 0.499 (tt) |
-| Step overshoot (%) | at most 20 | 2.22 | 2.38 | 2.05 | 1.95 to 2.39 |
-| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.088, 0.124 | 0.103, 0.141 | 0.075, 0.109 | |
-| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 69.5 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.33 | +1.35 | -2.30 | |
-| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9936 | | 0.9858 | |
+| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.497 to 0.499 (tt) |
+| Step overshoot (%) | at most 20 | 2.24 | 2.40 | 2.07 | 1.87 to 2.42 |
+| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.129 | 0.112, 0.149 | 0.079, 0.113 | |
+| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 67.7 | | | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.10 | +1.54 | -2.00 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9962 | | 0.9889 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
-The trim codes found were 31 to 33 at tt, 29 to 30 at ss_cold and 34 to 37 at ff_hot (32, 29 and 36 in the nominal
-runs). The bias reaches 0.1 % of its final current within 0.264 us at every corner and both temperatures (startup
-bench, settle_0p1_us). The blocks at
-the crossings of the specification's ranges are in doc/design-notes.md, Crossings.
+The trim codes found were 29 to 33 at tt, 27 to 30 at ss_cold and 33 to 37 at ff_hot (32, 29 and 36 in the nominal
+runs). The stretch row of 2 % on the cutoff is missed in one sample, 0.97986 MHz at ff_hot (code 33); it gates
+nothing. The bias reaches 0.1 % of its final current within 0.275 us at every corner and both temperatures (startup
+bench, settle_0p1_us). The supply rejection was 108 to 110 dB on the symmetric schematic: the drawn halves differ in
+their wiring capacitance. The blocks at the crossings of the specification's ranges are in doc/design-notes.md,
+Crossings (run on the schematic of release 2, part 1).
 
-The amplifier alone (`make amp-gain`, i.e. `signoff sim signoff/sieve.toml amp_gain --corner tt`, nominal, on the
-tree of commit 06ad9ee) gives G = 0.9717 at code 32 at tt, 0.8788 at code 0 and 1.0994 at code 63 (-9.4 % and
-+13.4 % of k), a largest step of 0.527 % of G, HD3 -77.4 dB at full scale, an output CM of 0.806 V, and 469 uA with
-its trim DAC and 37 uA of bias. The supply current row is measured with the logic in Icarus, which draws nothing
-there.
+The amplifier alone (`make amp-gain`, i.e. `signoff sim signoff/sieve.toml amp_gain`, nominal, on the extracted
+amplifier, a copy of the tree of commit 1b3633e) gives G = 0.9717 at code 32 at tt, 0.8788 at code 0 and 1.0994 at
+code 63 (-9.4 % and +13.4 % of k), a largest step of 0.527 % of G, and 432 uA with its trim DAC and 37 uA of bias;
+G at code 32 is 0.9833 at ss_cold and 0.9574 at ff_hot. The supply current row is measured with the logic in Icarus, which draws nothing there.
 
 ## Using it
 
@@ -133,12 +135,13 @@ device generators with Metal1 to Metal3 straps. The bias and every other block s
 - Steering switches in two rows (P, and N as its mirror) with the TRIM and TRIMB lines between them, the six
   complement inverters at their left; substrate ties between every switch pair.
 
-Layout figures, printed by the script from its own geometry (`make layout`, tree of commit 79d0250): size 122.7 x
+Layout figures, printed by the script from its own geometry (`make layout`, commit de9c78f): size 122.7 x
 114.7 um; the largest distance from any part of an N+ area outside a well to a substrate tie 11.66 um (LU.b: 20 um);
 the least space beside a wide line 0.220 um, beside a 0.4 um VSS rail on Metal1 (0.22 um needed). The kit's DRC
-finds no error and LVS matches (`signoff run signoff/amp.toml`, same tree; area 14,072 um2).
+finds no error and LVS matches (`signoff run signoff/amp.toml` in the CI run of commit de9c78f; area 14,072 um2).
+The script also prints each net's unit count and centroid in the array.
 
-The block's own row (amp.toml, bench amp_cm, on the extracted amplifier): the closed gain at codes 0, 32 and 63
+The block's own row (amp.toml, bench amp_cm, on the extracted amplifier, same CI run): the closed gain at codes 0, 32 and 63
 changes across the input CM window 0.72 to 0.78 V, relative to its value at 0.75 V where calibration runs, by at most
 0.969 % at tt, 1.266 % at ss_cold and 0.777 % at ff_hot, each at code 63, against 1 %. ss_cold misses, and the row is
 in signoff/pending with three attempts (doc/design-notes.md, Gain across the input CM window).
@@ -177,22 +180,24 @@ step saved; no corner, sample or row was dropped.
 
 | Folder | What it holds |
 |---|---|
-| `xschem/` | Leaf cells (sieve_amp, sieve_trim, sieve_bias, sieve_tg, sieve_clk, sieve_ref, sieve_latch). The .sch files are the source and are edited as xschem files, each device's reason as text beside it. sieve_tg was written by hand in xschem's format; the other six were first typed out by converters that have since been removed (review case R16), and they place net labels on device pins rather than wires. The amplifier with its trim is to be redrawn with wires as the layout's LVS reference (release 2, part 2) |
+| `xschem/` | Leaf cells (sieve_amp_trim with its unit array sieve_trim_array, sieve_bias, sieve_tg, sieve_clk, sieve_ref, sieve_latch). The .sch files are the source and are edited as xschem files, each device's reason as text beside it. sieve_amp_trim is drawn with wires and is the layout's LVS reference; its unit array is typed out by xschem/trim_array.py (a regular array), committed beside its output. sieve_tg was written by hand in xschem's format; the other four were first typed out by converters that have since been removed (review case R16), and they place net labels on device pins rather than wires |
 | `spice/` | Hand-written levels above the leaves: sieve_net, sieve_gain, sieve_core, sieve, and sieve_logic (the search in d_cosim behind kit standard cells) |
 | `rtl/` | sieve_cal.sv, the calibration search |
 | `benches/` | ngspice decks: the filter benches behind the rows and one bench for each block |
 | `measure/` | Python scripts that turn the benches' records into figures |
-| `tests/` | pytest tests of the measurement scripts, the logic testbench, and test inputs in `tests/cases/` |
-| `signoff/` | `sieve.toml` (benches and cells), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
+| `tests/` | pytest tests of the measurement scripts and of layout/merge_parallel.py, the logic testbench, and test inputs in `tests/cases/` (the two planted faults among them, as patches) |
+| `signoff/` | `sieve.toml` (the filter: benches, cells, its planted circuit fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
+| `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
 | `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R20, each with its fix, the run that closes it and its state) |
 
 ## Status
 
-Release 2, part 1: the whole filter on transistors with the second design review's repairs (doc/design_review.rst),
-every row of the specification measured at the three corners with five mismatch samples each, and the blocks run at
-the crossings of the specification's ranges (doc/design-notes.md, Crossings). What is not met or not built yet
-stands in `signoff/pending`, which CI prints before the sign-off verdict: the trim's largest step with mismatch,
-two budgets at the ff_hot_low crossing, the
-real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the amplifier's layout
-with its own configuration of kind analog, the planted faults, and the datasheet.
+Release 2, part 2: the amplifier with its trim DAC is drawn in Magic, clean in the kit's DRC and in LVS, and every
+whole-filter run simulates it extracted, at the three corners with five mismatch samples each; two planted faults
+(a switch left off its tail line in the layout, C6 on VSS in the network) are caught. The crossings of the
+specification's ranges (doc/design-notes.md, Crossings) were run on the schematic of release 2, part 1. What is not
+met or not built yet stands in `signoff/pending`, which CI prints before the sign-off verdicts: the block's own row
+across the input CM window at ss_cold, the trim's largest step with mismatch, two budgets at the ff_hot_low
+crossing, the real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the two
+faults that come with them, and the datasheet.

@@ -572,3 +572,15 @@ corner, three corners side by side (`signoff sim signoff/sieve.toml response --s
 this change): codes 32, 29 and 36, fc 0.99916, 1.0068 and 0.99198 MHz, attenuation at 6 MHz 28.98, 28.98 and 28.94 dB,
 supply rejection 57.9, 69.5 and 58.8 dB (108 to 110 dB on the symmetric schematic: the drawn halves differ in their
 wiring capacitance). amp_gain gave the same gains as the schematic (0.97165 at code 32, tt).
+
+Simulation time with the drawn amplifier, continued. The clean-clone CI run of commit 1b3633e took 9,928 CPU-s;
+that of commit de9c78f, the same circuits less 1 fF of line capacitance, took 12,104 CPU-s, every run in it 20 % to
+30 % longer (response 434 to 587 s against 394 to 436 s, untrimmed 205 to 214 s against 157 to 162 s, THD 797 s
+against 600 s) with the same figures: the machine was slower. Two steps were tried against it:
+- trtol 5 in place of 3 after DONE (benches/pulse_tone.inc), on a copy of the tree of commit de9c78f: the three
+  nominal response runs were still going after 7 min 39 s, where trtol 3 had finished them in 6 min 49 s to 7 min
+  23 s; stopped, and trtol stays 3.
+- The merged netlist leaves out the dummies whose terminals are all on one net (82 fingers: the array's ring, the
+  pair's, shifters' and top sources' dummies, the followers' dummies on their outputs, and the two dummy resistors).
+  No voltage lies across them, so they carry no current and no charge moves in them: the response bench at the three
+  corners gave the same figures to the last printed digit (a copy of the tree of this change).
