@@ -35,13 +35,19 @@ Rn2n N2N 0 1g
 Clatp OUTP 0 0.1p
 Clatn OUTN 0 0.1p
 
-* trim bits
-Vt0 TRIM0 0 0
-Vt1 TRIM1 0 0
-Vt2 TRIM2 0 0
-Vt3 TRIM3 0 0
-Vt4 TRIM4 0 0
-Vt5 TRIM5 0 0
+* trim bits through a cell-like source resistance
+Vt0 T0S 0 0
+Vt1 T1S 0 0
+Vt2 T2S 0 0
+Vt3 T3S 0 0
+Vt4 T4S 0 0
+Vt5 T5S 0 0
+Rt0 T0S TRIM0 1k
+Rt1 T1S TRIM1 1k
+Rt2 T2S TRIM2 1k
+Rt3 T3S TRIM3 1k
+Rt4 T4S TRIM4 1k
+Rt5 T5S TRIM5 1k
 
 .control
 let worst = 0

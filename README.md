@@ -24,7 +24,7 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit de9c78f with an empty HOME (its
+Every figure below is from one run of `.ci/run` on a clean clone of commit 6f38213 with an empty HOME (its
 spec/table.md and each run's post.log and run.log). The amplifier with its trim DAC is simulated as drawn: Magic's
 extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
 Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
@@ -32,14 +32,14 @@ runs them with the calibration logic in Icarus, at the corner's process, supply 
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99907 | 1.0067 | 0.99189 | 0.9929 to 0.9990 (tt), 1.0029 to 1.0078 (ss_cold), 0.9799 to 0.9924 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.337 | -0.093 | -0.384 to -0.095 |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99907 | 1.0067 | 0.99189 | 0.9942 to 0.9998 (tt), 1.0049 to 1.0077 (ss_cold), 0.9895 to 0.9924 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.337 | -0.093 | -0.374 to -0.090 |
 | Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.98 | 28.94 | 28.938 to 28.989 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 58.2 | 70.6 | 59.1 | 52.5 to 57.4 (tt), 52.5 to 61.4 (ss_cold), 52.2 to 56.2 (ff_hot) |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 58.2 | 70.6 | 59.1 | 50.2 to 64.0 (tt), 50.2 to 67.8 (ss_cold), 50.7 to 59.2 (ff_hot) |
 | THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.44 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.497 to 0.499 (tt) |
-| Step overshoot (%) | at most 20 | 2.24 | 2.40 | 2.07 | 1.87 to 2.42 |
+| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.493 to 0.499 (tt) |
+| Step overshoot (%) | at most 20 | 2.24 | 2.40 | 2.07 | 2.04 to 2.41 |
 | Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.129 | 0.112, 0.149 | 0.079, 0.113 | |
 | In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 67.7 | | | |
 | Cutoff error before trim, code 32 (%, reported) | | -0.10 | +1.54 | -2.00 | |
@@ -47,9 +47,8 @@ runs them with the calibration logic in Icarus, at the corner's process, supply 
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
-The trim codes found were 29 to 33 at tt, 27 to 30 at ss_cold and 33 to 37 at ff_hot (32, 29 and 36 in the nominal
-runs). The stretch row of 2 % on the cutoff is missed in one sample, 0.97986 MHz at ff_hot (code 33); it gates
-nothing. The bias reaches 0.1 % of its final current within 0.275 us at every corner and both temperatures (startup
+The trim codes found were 31 to 33 at tt, 28 to 31 at ss_cold and 35 to 37 at ff_hot (32, 29 and 36 in the nominal
+runs). The bias reaches 0.1 % of its final current within 0.275 us at every corner and both temperatures (startup
 bench, settle_0p1_us). The supply rejection was 108 to 110 dB on the symmetric schematic: the drawn halves differ in
 their wiring capacitance. The blocks at the crossings of the specification's ranges are in doc/design-notes.md,
 Crossings (run on the schematic of release 2, part 1).
@@ -135,10 +134,10 @@ device generators with Metal1 to Metal3 straps. The bias and every other block s
 - Steering switches in two rows (P, and N as its mirror) with the TRIM and TRIMB lines between them, the six
   complement inverters at their left; substrate ties between every switch pair.
 
-Layout figures, printed by the script from its own geometry (`make layout`, commit de9c78f): size 122.7 x
+Layout figures, printed by the script from its own geometry (`make layout` in the CI run of commit 6f38213): size 122.7 x
 114.7 um; the largest distance from any part of an N+ area outside a well to a substrate tie 11.66 um (LU.b: 20 um);
 the least space beside a wide line 0.220 um, beside a 0.4 um VSS rail on Metal1 (0.22 um needed). The kit's DRC
-finds no error and LVS matches (`signoff run signoff/amp.toml` in the CI run of commit de9c78f; area 14,072 um2).
+finds no error and LVS matches (`signoff run signoff/amp.toml`, same run; area 14,072 um2).
 The script also prints each net's unit count and centroid in the array.
 
 The block's own row (amp.toml, bench amp_cm, on the extracted amplifier, same CI run): the closed gain at codes 0, 32 and 63
@@ -147,9 +146,11 @@ changes across the input CM window 0.72 to 0.78 V, relative to its value at 0.75
 in signoff/pending with three attempts (doc/design-notes.md, Gain across the input CM window).
 
 The filter's runs simulate Magic's extraction (capacitance only, 420 capacitors) with the parallel fingers of each
-device merged into one device (574 fingers into 64 devices; `make extracted`). Merging keeps every capacitance and
-each device's total W, L and junction areas; the kit's mismatch scales with a device's total area, so a merged bit
-draws the spread that its units' sum would. signoff checks the merged netlist against the schematic.
+device merged into one device, and the dummies whose terminals are all on one net left out (574 fingers into 58
+devices; `make extracted`). Merging keeps every capacitance and each device's total W, L and junction areas; the
+kit's mismatch scales with a device's total area, so a merged bit draws the spread that its units' sum would.
+signoff compares this netlist with the schematic before each run: a copy with one unit's gate moved from VBN to VBP
+was refused ("not an extraction of this cell").
 
 ## Run times
 
@@ -163,8 +164,11 @@ them except where said (from `time`):
 | commit e6e2627 (documents and signoff/pending changed) | 1416 s (23 min 36 s) | 9,626 s | 9,579 s, 48 s |
 | commit 120ef50 (trtol 3 after DONE, the offset-storage latch) | 1257 s (20 min 57 s) | 8,246 s | 8,208 s, 38 s |
 | commit b510a7f (documents, signoff/pending and the amp-mismatch target changed) | 1166 s (19 min 26 s) | 7,606 s | 7,572 s, 34 s |
+| commit 1b3633e (the drawn amplifier, extracted and merged, in every filter run; both configurations; the planted faults) | 1977 s (32 min 57 s) | 9,928 s | 9,875 s, 54 s |
+| commit de9c78f (the SHIFT and TAIL lines of equal length) | 2354 s (39 min 14 s) | 12,104 s | 12,034 s, 70 s |
+| commit 6f38213 (the dummies on one net left out of the merged netlist) | 1886 s (31 min 26 s) | 10,172 s | 10,115 s, 57 s |
 
-`signoff run` took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of them. During the first 6 minutes of the first run, one
+`signoff run` (signoff/sieve.toml) took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of the first five. During the first 6 minutes of the first run, one
 latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
 decks, with the whole-filter runs at xtrtol 1 throughout; every whole-filter run took 20 % to 30 % longer in the
 second (from its deck's to its log's time stamp), with the same trim codes and figures: the same work, done more
@@ -175,6 +179,15 @@ in the second run (30 %) would bring it to about 10,700. On a 2-core machine 8,2
 time, inside the 120 min that CI is given. The 18 response runs, the three untrimmed runs, the two slow-supply runs
 and the THD run went eight side by side. doc/design-notes.md, "Simulation time", says what was shortened and what each
 step saved; no corner, sample or row was dropped.
+
+From commit 1b3633e on, CI also draws, checks and extracts the amplifier (`signoff run signoff/amp.toml`, under a
+minute) and reruns function_tt once on the planted C6 fault (about 480 to 500 s), and every filter run simulates the
+extracted amplifier: its response runs took 394 to 436 s in the run of 1b3633e. The run of de9c78f, with the same
+circuits less 1 fF of line capacitance, went over the 12,000 CPU-seconds of review case R20: every run in it took 20 %
+to 30 % longer (response 434 to 587 s, untrimmed 205 to 214 s against 157 to 162 s, THD 797 s against 600 s) with the
+same figures, as in the slow run of d36b034. The run of 6f38213, the last, took 10,172 CPU-seconds (response 394 to
+517 s); the same slowing would bring it to about 12,700, over the limit. On a 2-core machine 10,172 CPU-seconds are
+about 85 min of wall time. doc/design-notes.md, "Extracted amplifier in the filter's runs", says what was tried.
 
 ## Files
 
