@@ -179,9 +179,11 @@ bench at one corner on the tree of the commit that made the change.
        periods after DONE with the calibration's decay fitted and removed); the README records the CPU total with
        the wall time
      - ``.ci/run`` under ``time`` on a clean clone (README, Run times)
-     - Closed: with the whole-filter decks at xtrtol 3 once DONE is high, the CI run of commit 120ef50 took 8,246
+     - Open again (release 2, part 2; signoff/pending, ci_cpu). Closed in release 2, part 1: with the whole-filter
+       decks at xtrtol 3 once DONE is high, the CI run of commit 120ef50 took 8,246
        CPU-seconds (20 min 57 s on 8 cores), against 9,626 to 12,680 for three runs of the decks at xtrtol 1
        throughout; the 30 % slowing seen once would bring it to about 10,700 (doc/design-notes.md, Simulation time;
        README, Run times). With the drawn amplifier extracted in every filter run, the two configurations and the
        planted faults (release 2, part 2), the CI run of commit 6f38213 took 10,172 CPU-seconds; the run of
-       de9c78f, on a machine 20 % to 30 % slower, took 12,104, and that slowing would bring the last to about 12,700
+       de9c78f, on a machine 20 % to 30 % slower, took 12,104, and the run of 7034950, slowed the same way, 12,373:
+       over the limit

@@ -167,6 +167,7 @@ them except where said (from `time`):
 | commit 1b3633e (the drawn amplifier, extracted and merged, in every filter run; both configurations; the planted faults) | 1977 s (32 min 57 s) | 9,928 s | 9,875 s, 54 s |
 | commit de9c78f (the SHIFT and TAIL lines of equal length) | 2354 s (39 min 14 s) | 12,104 s | 12,034 s, 70 s |
 | commit 6f38213 (the dummies on one net left out of the merged netlist) | 1886 s (31 min 26 s) | 10,172 s | 10,115 s, 57 s |
+| commit 7034950 (documents; amp_cm's trim bits through 1 kOhm) | 2392 s (39 min 52 s) | 12,373 s | 12,306 s, 67 s |
 
 `signoff run` (signoff/sieve.toml) took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of the first five. During the first 6 minutes of the first run, one
 latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
@@ -185,9 +186,12 @@ minute) and reruns function_tt once on the planted C6 fault (about 480 to 500 s)
 extracted amplifier: its response runs took 394 to 436 s in the run of 1b3633e. The run of de9c78f, with the same
 circuits less 1 fF of line capacitance, went over the 12,000 CPU-seconds of review case R20: every run in it took 20 %
 to 30 % longer (response 434 to 587 s, untrimmed 205 to 214 s against 157 to 162 s, THD 797 s against 600 s) with the
-same figures, as in the slow run of d36b034. The run of 6f38213, the last, took 10,172 CPU-seconds (response 394 to
-517 s); the same slowing would bring it to about 12,700, over the limit. On a 2-core machine 10,172 CPU-seconds are
-about 85 min of wall time. doc/design-notes.md, "Extracted amplifier in the filter's runs", says what was tried.
+same figures, as in the slow run of d36b034. The run of 6f38213 took 10,172 CPU-seconds (response 394 to 517 s).
+The run of 7034950, the last, with the same circuits and figures, took 12,373 (response 453 to 601 s): slowed as
+de9c78f was, and over the limit. Two of the last three runs are over 12,000 CPU-seconds, so the budget is not kept
+and stands in signoff/pending (ci_cpu). On a 2-core machine 12,373 CPU-seconds are about 103 min of wall time, inside
+the 120 min that CI is given but without the margin that the limit keeps. doc/design-notes.md, "Extracted amplifier
+in the filter's runs", says what was tried.
 
 ## Files
 
@@ -212,5 +216,5 @@ whole-filter run simulates it extracted, at the three corners with five mismatch
 specification's ranges (doc/design-notes.md, Crossings) were run on the schematic of release 2, part 1. What is not
 met or not built yet stands in `signoff/pending`, which CI prints before the sign-off verdicts: the block's own row
 across the input CM window at ss_cold, the trim's largest step with mismatch, two budgets at the ff_hot_low
-crossing, the real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the two
+crossing, the CI's CPU total on a slow machine, the real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the two
 faults that come with them, and the datasheet.

@@ -584,3 +584,7 @@ against 600 s) with the same figures: the machine was slower. Two steps were tri
   pair's, shifters' and top sources' dummies, the followers' dummies on their outputs, and the two dummy resistors).
   No voltage lies across them, so they carry no current and no charge moves in them: the response bench at the three
   corners gave the same figures to the last printed digit (a copy of the tree of this change).
+The next two clean-clone runs, commits 6f38213 and 7034950, with the same circuits, took 10,172 and 12,373 CPU-s
+(response runs 394 to 517 s, and 453 to 601 s). The limit of 12,000 is kept only when the machine is not slowed, and
+stands in signoff/pending (ci_cpu). Not tried yet: the THD bench with the search skipped at the code that the search
+finds at tt, and the fault on a shorter run.
