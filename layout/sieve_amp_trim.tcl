@@ -2,7 +2,8 @@
 # Run from layout/: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   sieve_amp_trim.tcl   (the Makefile does, and writes ../build/layout/sieve_amp_trim.gds)
 # Units are um. Devices are the kit's generators (magic::gencell sg13g2::...); wiring is Metal1/Metal2 straps,
-# with Metal3 for the lines that run over the switch rows.
+# with Metal3 for the lines over and between the switch rows (tail, VDD, TRIM/TRIMB), the VDD trunk, the vertical
+# joins between the amplifier's rows, TAILN's turn down to RDEG and the dummy resistors' ties.
 drc off
 snap internal
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "../build/layout"}]
