@@ -586,5 +586,7 @@ against 600 s) with the same figures: the machine was slower. Two steps were tri
   corners gave the same figures to the last printed digit (a copy of the tree of this change).
 The next two clean-clone runs, commits 6f38213 and 7034950, with the same circuits, took 10,172 and 12,373 CPU-s
 (response runs 394 to 517 s, and 453 to 601 s). The limit of 12,000 is kept only when the machine is not slowed, and
-stands in signoff/pending (ci_cpu). Not tried yet: the THD bench with the search skipped at the code that the search
-finds at tt, and the fault on a shorter run.
+stands in signoff/pending (ci_cpu). Tried on a copy of the tree of commit 9419844, not taken: the THD bench with the
+search skipped (TRIM_OVR at the reset code 32, the code that the search finds at tt) and the sine from 1.0 us, the
+run ending at 7.7 us: THD -79.638 dB against -79.439 dB with the search, in 399 CPU-s against 600 to 797 s. That
+saves about 3 % of a CI run, short of what a slowed machine adds. Not tried: the fault on a shorter run.
