@@ -168,6 +168,7 @@ them except where said (from `time`):
 | commit de9c78f (the SHIFT and TAIL lines of equal length) | 2354 s (39 min 14 s) | 12,104 s | 12,034 s, 70 s |
 | commit 6f38213 (the dummies on one net left out of the merged netlist) | 1886 s (31 min 26 s) | 10,172 s | 10,115 s, 57 s |
 | commit 7034950 (documents; amp_cm's trim bits through 1 kOhm) | 2392 s (39 min 52 s) | 12,373 s | 12,306 s, 67 s |
+| commit 80af9fa (documents, signoff/pending, a comment in the layout script) | 1889 s (31 min 29 s) | 9,777 s | 9,724 s, 53 s |
 
 `signoff run` (signoff/sieve.toml) took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of the first five. During the first 6 minutes of the first run, one
 latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
@@ -187,9 +188,9 @@ extracted amplifier: its response runs took 394 to 436 s in the run of 1b3633e. 
 circuits less 1 fF of line capacitance, went over the 12,000 CPU-seconds of review case R20: every run in it took 20 %
 to 30 % longer (response 434 to 587 s, untrimmed 205 to 214 s against 157 to 162 s, THD 797 s against 600 s) with the
 same figures, as in the slow run of d36b034. The run of 6f38213 took 10,172 CPU-seconds (response 394 to 517 s).
-The run of 7034950, the last, with the same circuits and figures, took 12,373 (response 453 to 601 s): slowed as
-de9c78f was, and over the limit. Two of the last three runs are over 12,000 CPU-seconds, so the budget is not kept
-and stands in signoff/pending (ci_cpu). On a 2-core machine 12,373 CPU-seconds are about 103 min of wall time, inside
+The run of 7034950, with the same circuits and figures, took 12,373 (response 453 to 601 s): slowed as de9c78f was,
+and over the limit. The run of 80af9fa, the last, took 9,777. Two of the last four runs are over 12,000 CPU-seconds,
+so the budget is kept only when the machine is not slowed, and stands in signoff/pending (ci_cpu). On a 2-core machine 12,373 CPU-seconds are about 103 min of wall time, inside
 the 120 min that CI is given but without the margin that the limit keeps. doc/design-notes.md, "Extracted amplifier
 in the filter's runs", says what was tried.
 
