@@ -51,8 +51,10 @@ for h, (half, tail) in enumerate((("P", "TAILP"), ("N", "TAILN"))):
                 f"bit {b}: {fing} units" if k == 0 else None)
 for b in range(BITS):
     yb = 3000 + 2400 * b + 1400
-    mos("pmos", f"MIP{b}", 0, yb, "w=1u l=0.13u ng=1", "VDD", f"TRIM{b}", f"TRIMB{b}", "VDD", "complement inverter")
-    mos("nmos", f"MIN{b}", 200, yb, "w=0.5u l=0.13u ng=1", f"TRIMB{b}", f"TRIM{b}", "VSS", "VSS")
+    mos("pmos", f"MIP{b}", 0, yb, "w=1u l=0.13u ng=1", "VDD", f"TRIM{b}", f"TRIMB{b}", "VDD",
+        "complement inverter: drives only MD's gate, so minimum L; PMOS 2x wide for a balanced edge")
+    mos("nmos", f"MIN{b}", 200, yb, "w=0.5u l=0.13u ng=1", f"TRIMB{b}", f"TRIM{b}", "VSS", "VSS",
+        "inverter NMOS: minimum size")
 
 out = pathlib.Path(__file__).with_name("sieve_trim_array.sch")
 out.write_text("\n".join(lines) + "\n")
