@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings cm-apart \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -111,6 +111,15 @@ crossings: build
 	  --schematic --out build/crossings/schematic
 	signoff sim $(CROSSINGS) amp_gain latch_decide clk_phases ref_ladder startup response \
 	  --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) --samples 0 --out build/crossings
+
+# review case R21: the calibrated filter with the signal's and the reference's CM at opposite ends of the window,
+# both ways, at ss_cold and ff_hot (four whole-filter runs); outside CI
+CM_APART := build/cm-apart
+cm-apart: build
+	signoff sim $(CONFIG) response --corner ss_cold,ff_hot --samples 0 --at vcm=0.72 --at vcm_ref=0.78 \
+	  --out $(CM_APART)/signal_low
+	signoff sim $(CONFIG) response --corner ss_cold,ff_hot --samples 0 --at vcm=0.78 --at vcm_ref=0.72 \
+	  --out $(CM_APART)/signal_high
 
 amp-gain: build
 	signoff sim $(CONFIG) amp_gain --corner $(CORNER)

@@ -2,7 +2,8 @@
 * The amplifier with its trim (extracted where signoff/amp.toml lists its layout), biased by sieve_bias, its inputs
 * driven through a closed sieve_tg from node 4's capacitance (C4, 1 pF), its outputs loaded as in the filter (next
 * stage, C6 into node 2, the latch's sampling caps). Figure: the largest change of the 1 kHz differential gain
-* over CM 0.72, 0.75 and 0.78 V, relative to the gain at 0.75 V, over the three codes (the README's port table).
+* from CM 0.72 to 0.78 V, end to end, relative to the gain at 0.75 V, over the three codes: the port table lets the
+* reference (where the search sets G) and the signal sit at opposite ends of the window.
 .param vcm=0.75
 .csparam level_vdd={vdd}
 .include ../build/xschem/sieve_amp_trim.spice
@@ -50,7 +51,9 @@ Rt4 T4S TRIM4 1k
 Rt5 T5S TRIM5 1k
 
 .control
+* every analysis must make a new plot: a failed one leaves the last plot current, whose gain would read as no change
 let worst = 0
+set failed = 0
 foreach code 0 32 63
   foreach bit 0 1 2 3 4 5
     let vbit = level_vdd * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
@@ -60,23 +63,34 @@ foreach code 0 32 63
   let i = 0
   foreach cm 0.72 0.75 0.78
     alter vcm dc = $cm
+    set before = $curplot
     ac lin 1 1k 1k
+    strcmp stale $curplot $before
+    if $stale = 0
+      let count = $failed + 1
+      set failed = $&count
+      echo "amp_cm: the ac analysis at code $code, CM $cm did not run"
+    end
     let g[i] = real(v(outp) - v(outn))
     let i = i + 1
   end
   let dlo = 100 * abs(g[0] - g[1]) / g[1]
   let dhi = 100 * abs(g[2] - g[1]) / g[1]
+  let dspan = 100 * abs(g[2] - g[0]) / g[1]
   let gmid = g[1]
   echo "gain_code$code = $&gmid"
   echo "cm_low_pct_code$code = $&dlo"
   echo "cm_high_pct_code$code = $&dhi"
-  if dlo > worst
-    let worst = dlo
-  end
-  if dhi > worst
-    let worst = dhi
+  echo "cm_span_pct_code$code = $&dspan"
+  if dspan > worst
+    let worst = dspan
   end
 end
-echo "gain_cm_change_pct = $&worst"
+echo "failed_analyses = $failed"
+if $failed = 0
+  echo "gain_cm_change_pct = $&worst"
+else
+  echo "amp_cm: no gain_cm_change_pct, $failed analyses did not run"
+end
 .endc
 .end

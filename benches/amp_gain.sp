@@ -1,4 +1,4 @@
-* amp_gain: gain over trim, CM gain, HD3, settling and current of sieve_gain
+* amp_gain: gain over trim, CM gain, output offset, HD3, settling and current of sieve_gain
 .param vcm=0.75
 .csparam level_cm={vcm}
 .csparam level_vdd={vdd}
@@ -58,6 +58,9 @@ Rt4 T4S TRIM4 1k
 Rt5 T5S TRIM5 1k
 
 .control
+* every analysis must make a new plot: a failed one leaves the last plot current, and its figures would be stale
+set failed = 0
+
 * gain at every trim code; range against k = 32/33, steps against the gain
 let gains = vector(64)
 let c = 0
@@ -66,7 +69,14 @@ while c < 64
     let vbit = level_vdd * (floor(c / 2^$bit) - 2 * floor(c / 2^($bit + 1)))
     alter vt{$bit} dc = $&vbit
   end
+  set before = $curplot
   ac lin 1 1k 1k
+  strcmp stale $curplot $before
+  if $stale = 0
+    let count = $failed + 1
+    set failed = $&count
+    echo "amp_gain: the ac analysis at code $&c did not run"
+  end
   let gains[c] = real(v(outp) - v(outn))
   let c = c + 1
 end
@@ -93,28 +103,58 @@ end
 let vhigh = level_vdd
 alter vt5 dc = $&vhigh
 alter vdn acphase = 180
+set before = $curplot
 ac lin 1 1k 1k
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the CM-gain ac analysis did not run"
+end
 let gcm = real((v(outp) + v(outn)) / 2) / 0.5
 echo "cm_gain = $&gcm"
 let gd = real(v(outp) - v(outn))
 alter vdn acphase = 0
+set before = $curplot
 op
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the operating point did not run"
+end
 let io = -i(vsupply)
 let ib = i(vibias)
 let ia = i(viamp)
 let ocm = (v(outp) + v(outn)) / 2
+let offset_out = 1000 * (v(outp) - v(outn))
 echo "idd_total = $&io"
 echo "idd_bias = $&ib"
 echo "idd_amp_trim = $&ia"
 echo "out_cm = $&ocm"
+echo "offset_out_mv = $&offset_out"
 
 * input capacitance at 1 MHz, code 32
+set before = $curplot
 ac lin 1 1meg 1meg
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the DM input ac analysis did not run"
+end
 let ipin = (v(inps) - v(inp)) / 100 - j(2 * pi * 1e6 * 1p) * v(inp)
 let cin_dm = imag(ipin / v(inp)) / (2 * pi * 1e6)
 echo "cin_dm_f = $&cin_dm"
 alter vdn acphase = 180
+set before = $curplot
 ac lin 1 1meg 1meg
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the CM input ac analysis did not run"
+end
 let ipin = (v(inps) - v(inp)) / 100 - j(2 * pi * 1e6 * 1p) * v(inp)
 let cin_cm = imag(ipin / v(inp)) / (2 * pi * 1e6)
 echo "cin_cm_f = $&cin_cm"
@@ -126,7 +166,14 @@ alter vdn ac = 0
 alter iinjp ac = 0.5
 alter iinjn ac = 0.5
 alter iinjn acphase = 180
+set before = $curplot
 ac lin 1 1k 1k
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the output-resistance ac analysis did not run"
+end
 let rout = real(v(outp) - v(outn))
 echo "rout_per_side = $&rout"
 alter iinjp ac = 0
@@ -137,7 +184,20 @@ alter vdn ac = 0.5
 * HD3 at full scale: 400 mVpp differential, 100 kHz, second period analysed
 alter @vdp[sin] = [ 0 0.1 100k ]
 alter @vdn[sin] = [ 0 0.1 100k ]
+set before = $curplot
 tran 10n 20u 0 10n
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the HD3 transient did not run"
+end
+let tend = time[length(time) - 1]
+if tend < 19.99u
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the HD3 transient stopped at $&tend s"
+end
 linearize v(outp) v(outn)
 let od = v(outp) - v(outn)
 let t = time
@@ -160,7 +220,20 @@ alter @vdp[sin] = [ 0 0 100k ]
 alter @vdn[sin] = [ 0 0 100k ]
 alter @vstp[pwl] = [ 0 -0.05 20n -0.05 20.1n 0.05 ]
 alter @vstn[pwl] = [ 0 -0.05 20n -0.05 20.1n 0.05 ]
+set before = $curplot
 tran 10p 60n 0 20p
+strcmp stale $curplot $before
+if $stale = 0
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the settling transient did not run"
+end
+let tend = time[length(time) - 1]
+if tend < 59.99n
+  let count = $failed + 1
+  set failed = $&count
+  echo "amp_gain: the settling transient stopped at $&tend s"
+end
 let od = v(outp) - v(outn)
 meas tran vinit avg od from=15n to=20n
 meas tran vfinal avg od from=55n to=60n
@@ -168,5 +241,6 @@ let err = abs(od - vfinal) / abs(vfinal - vinit)
 meas tran tlast when err=0.01 cross=last
 let tset = (tlast - 20n) * 1e9
 echo "settle_1pct_ns = $&tset"
+echo "failed_analyses = $failed"
 .endc
 .end

@@ -66,6 +66,9 @@ Xlatch VDDL 0 OUTP OUTN KCALP KCALN P1 P1B P2 P2B CAL STROBE CMP sieve_latch
 .ic v(xlatch.q)=0 v(xlatch.topp)=1.0 v(xlatch.topn)=1.0
 
 .control
+* a transient that stops early leaves its last plot or a short one, and its reading would steer the search:
+* each one is counted in failed_steps, and a threshold at the bracket's edge is flagged
+set failed_steps = 0
 save v(cmp) v(strobe) v(phi1) v(vdd) v(kcalp) v(kcaln) v(vcalp) v(vcaln) v(xlatch.s1) v(search_dcm) i(vddl)
 * DC levels are read 10 ns into a transient, before the first P2 loads KCAL (in place of an operating point, above)
 tran 50p 10n uic
@@ -79,6 +82,7 @@ set vh = $&vh
 * the residue compares the odd part of the threshold with k times the loaded Vcal
 alter @vstepp[pwl] = [ 0 0 128n 0 129n 0 178n 0 179n 0 228n 0 229n 0 278n 0 279n 0 ]
 alter @vstepn[pwl] = [ 0 0 128n 0 129n 0 178n 0 179n 0 228n 0 229n 0 278n 0 279n 0 ]
+set at_edge = 0
 foreach pol 1 0
   let vpol = $pol*$vddv
   alter vpol dc = $&vpol
@@ -107,8 +111,16 @@ foreach pol 1 0
     let vn = $kcm + $sdcm - ($kd + $mid)/2
     alter voutp_dc dc = $&vp
     alter voutn_dc dc = $&vn
+    set before = $curplot
     tran 50p 197n uic
-    meas tran cmp_end find v(cmp) at=197n
+    strcmp stale $curplot $before
+    let tend = time[length(time) - 1]
+    if $stale = 0 or tend lt 196.9n
+      let count = $failed_steps + 1
+      set failed_steps = $&count
+      echo "search transient pol=$pol mid=$mid did not reach 196.9ns"
+    end
+    let cmp_end = v(cmp)[length(time) - 1]
     let vcal_diff = v(vcalp)-v(vcaln)
     meas tran vcal_avg avg vcal_diff from=147n to=197n
     set vavg_$pol = $&vcal_avg
@@ -117,6 +129,11 @@ foreach pol 1 0
     else
       set lo = $mid
     end
+  end
+  let edge = ($lo lt -0.0159) + ($hi gt 0.0159)
+  if edge gt 0
+    set at_edge = 1
+    echo "pol=$pol: the threshold lies at the edge of the search's bracket"
   end
   let t = ($lo + $hi)/2 + $kd
   set thr_$pol = $&t
@@ -146,7 +163,15 @@ foreach dcm 0.05 0.1 0
   let vn = $kcm_0 + $dcm - $thr_0/2
   alter voutp_dc dc = $&vp
   alter voutn_dc dc = $&vn
+  set before = $curplot
   tran 50p 305n uic
+  strcmp stale $curplot $before
+  let tend = time[length(time) - 1]
+  if $stale = 0 or tend lt 304.9n
+    let count = $failed_steps + 1
+    set failed_steps = $&count
+    echo "decision transient dcm=$dcm did not reach 304.9ns"
+  end
   foreach n 4 6 8 10 12
     let tread = 2e-9 + 25e-9*$n
     meas tran cmp_at find v(cmp) at=$&tread
@@ -199,7 +224,15 @@ foreach code 0 63
   let vn = $kcm_0 + 0.05 - ratio*$kd_0/2
   alter voutp_dc dc = $&vp
   alter voutn_dc dc = $&vn
+  set before = $curplot
   tran 50p 305n uic
+  strcmp stale $curplot $before
+  let tend = time[length(time) - 1]
+  if $stale = 0 or tend lt 304.9n
+    let count = $failed_steps + 1
+    set failed_steps = $&count
+    echo "decision transient code=$code did not reach 304.9ns"
+  end
   foreach n 4 6 8 10 12
     let tread = 2e-9 + 25e-9*$n
     meas tran cmp_at find v(cmp) at=$&tread
@@ -222,6 +255,8 @@ set idd_off = $&idd_off
 echo "decide_ns = $decide_worst"
 echo "decide_from_strobe_ns = $strobe_worst"
 echo "wrong_decisions = $wrong"
+echo "failed_steps = $failed_steps"
+echo "threshold_at_edge = $at_edge"
 echo "s1_hold_min = $s1_dip"
 echo "offset_mv = $offset_mv"
 echo "residue_pct = $residue_pct"

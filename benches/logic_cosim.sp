@@ -1,5 +1,4 @@
 Calibration logic co-simulation bench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sieve_logic.spice
 
 * Comparator stand-in

@@ -8,7 +8,7 @@ Vsigp SIGP 0 PWL(0 0 {ramp} {vcm} {pulse_at} {vcm} {pulse_at+0.1n} {vcm+0.2} {pu
 Vsign SIGN 0 PWL(0 0 {ramp} {vcm} {pulse_at} {vcm} {pulse_at+0.1n} {vcm-0.2} {pulse_at+25n} {vcm-0.2} {pulse_at+25.1n} {vcm})
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(phi1) v(rstn) v(done) v(vdd) v(tone) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(outp) v(outn) v(inp) v(inn) v(phi1) v(rstn) v(done) v(vdd) v(tone) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(sat)
 * trtol 1 through the search, ngspice's own choice for a deck with the logic's XSPICE devices. Raised to 5 or 7
 * there, the step control stopped runs with "timestep too small" at a PHI1 fall, where the logic's clock crosses
 * its bridge and the latch decides: two of 28 runs at 5. Once DONE is high (the bridges' 0.6 V) the latch is off
@@ -22,5 +22,5 @@ set xtrtol=3
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata response.txt v(outp) v(outn) v(inp) v(inn) v(phi1) v(rstn) v(done) v(vdd) v(tone) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+wrdata response.txt v(outp) v(outn) v(inp) v(inn) v(phi1) v(rstn) v(done) v(vdd) v(tone) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(sat)
 .endc

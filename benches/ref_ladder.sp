@@ -26,6 +26,8 @@ Ckn KCALN 0 120f
 X1 VDD 0 VREFP VREFN POL VCALP VCALN KCALP KCALN sieve_ref
 
 .control
+* every analysis must make a new plot: a failed one leaves the last plot current, whose levels would pass
+set failed = 0
 set k_worst = 0.969697
 set k_err = 0
 set vcal_min = 1
@@ -37,7 +39,14 @@ foreach cmv 0.72 0.75 0.78
   foreach polv 0 1
     alterparam polv = $polv
     reset
+    set before = $curplot
     op
+    strcmp stale $curplot $before
+    if $stale = 0
+      let count = $failed + 1
+      set failed = $&count
+      echo "ref_ladder: the operating point at CM $cmv, POL $polv did not run"
+    end
     let vcal = v(vcalp)-v(vcaln)
     let kcal = v(kcalp)-v(kcaln)
     let k = kcal/vcal
@@ -58,12 +67,26 @@ foreach cmv 0.72 0.75 0.78
     end
     alter iprobe_vp ac = 1
     alter iprobe_vn ac = 0
+    set before = $curplot
     ac lin 1 1k 1k
+    strcmp stale $curplot $before
+    if $stale = 0
+      let count = $failed + 1
+      set failed = $&count
+      echo "ref_ladder: the ac analysis (VCALP) at CM $cmv, POL $polv did not run"
+    end
     let zp = mag(v(vcalp))
     set zp = $&zp
     alter iprobe_vp ac = 0
     alter iprobe_vn ac = 1
+    set before = $curplot
     ac lin 1 1k 1k
+    strcmp stale $curplot $before
+    if $stale = 0
+      let count = $failed + 1
+      set failed = $&count
+      echo "ref_ladder: the ac analysis (VCALN) at CM $cmv, POL $polv did not run"
+    end
     let zn = mag(v(vcaln))
     alter iprobe_vn ac = 0
     echo "cm=$cmv pol=$polv tap_p=$zp tap_n=$&zn"
@@ -75,9 +98,14 @@ foreach cmv 0.72 0.75 0.78
 end
 let vcal_mv = $vcal_min*1000
 let tap_kohm = $tap_worst/1000
-echo "k_ratio = $k_worst"
-echo "vcal_mv = $&vcal_mv"
-echo "tap_kohm = $&tap_kohm"
-echo "swap_errors = $swap_bad"
+echo "failed_analyses = $failed"
+if $failed = 0
+  echo "k_ratio = $k_worst"
+  echo "vcal_mv = $&vcal_mv"
+  echo "tap_kohm = $&tap_kohm"
+  echo "swap_errors = $swap_bad"
+else
+  echo "ref_ladder: no figures, $failed analyses did not run"
+end
 .endc
 .end

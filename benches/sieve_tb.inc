@@ -1,6 +1,7 @@
 * sieve testbench: supply, clocks, reference, reset and loads around the filter
 * The including deck sets the parameters below and drives the signal nodes SIGP and SIGN. The supply rises to
-* first*vdd in ramp, stays there until hold and reaches vdd at settled (first=1 for a plain ramp).
+* first*vdd in ramp, stays there until hold and reaches vdd at settled (first=1 for a plain ramp). The signal's CM
+* (vcm) and the reference's (vcm_ref) are separate, since the port table lets each sit anywhere in its window.
 .include ../spice/sieve.spice
 .include ../spice/sieve_core.spice
 .include ../spice/sieve_net.spice
@@ -12,7 +13,6 @@
 .include ../build/xschem/sieve_clk.spice
 .include ../build/xschem/sieve_ref.spice
 .include ../build/xschem/sieve_latch.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply: ramp from 0 (no DC start), a tone source in series, a low source impedance
 Vsupply SUPPLYSRC TONE PWL(0 0 {ramp} {first*vdd} {hold} {first*vdd} {settled} {vdd})
@@ -26,8 +26,8 @@ Rphi1 PHI1SRC PHI1 50
 Rphi2 PHI2SRC PHI2 50
 
 * calibration reference: CM +-100 mV through 500 ohm
-Vrefp REFPSRC 0 PWL(0 0 {ramp} {vcm+0.1})
-Vrefn REFNSRC 0 PWL(0 0 {ramp} {vcm-0.1})
+Vrefp REFPSRC 0 PWL(0 0 {ramp} {vcm_ref+0.1})
+Vrefn REFNSRC 0 PWL(0 0 {ramp} {vcm_ref-0.1})
 Rrefp REFPSRC VREFP 500
 Rrefn REFNSRC VREFN 500
 

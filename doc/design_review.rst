@@ -2,8 +2,8 @@ Design review: findings and what closes them
 ============================================
 
 The plan was reviewed before any circuit was drawn (ten findings, R1 to R10); a reading of the plan and the
-specification between the rounds found three more (R11 to R13), and a second round read the first release as
-built (R14 to R20). The findings and fixes are those of the project's design review (first and second round);
+specification between the rounds found three more (R11 to R13), a second round read the first release as
+built (R14 to R20), and a third round read release 2 as built, with the drawn amplifier (R21 to R27). The findings and fixes are those of the project's design review (first, second and third round);
 each row here names the test or run that shows the finding closed, and its state. "Open" means that the run exists
 but the figure is not yet met, or not yet measured at every corner. Severity: *high* would make the filter miss a
 row of the specification, or a row pass on what was not the circuit; *medium* would leave a case untested or a
@@ -187,3 +187,63 @@ bench at one corner on the tree of the commit that made the change.
        planted faults (release 2, part 2), the CI run of commit 6f38213 took 10,172 CPU-seconds; the run of
        de9c78f, on a machine 20 % to 30 % slower, took 12,104, and the run of 7034950, slowed the same way, 12,373:
        over the limit
+   * - R21
+     - medium
+     - The port table lets the signal's CM and the reference's CM sit 60 mV apart; the search sets G at the
+       reference's CM, and no whole-filter bench set them apart; amp_cm took each end of the window against its
+       centre, half the span
+     - The whole-filter benches take the signal's CM (vcm) and the reference's (vcm_ref) as two parameters;
+       ``make cm-apart`` runs the calibrated filter with them at opposite ends of the window, both ways, at ss_cold
+       and ff_hot; amp_cm's row takes the gain's change end to end
+     - ``make cm-apart`` (doc/design-notes.md, Signal and reference CM apart); ``signoff sim signoff/amp.toml
+       amp_cm``
+     - Open: the two parameters and the target exist; the table is not yet run. amp_cm end to end reads 2.51 %
+       (ss_cold), 1.92 % (tt) and 1.53 % (ff_hot) against 1 %, in signoff/pending (amp:spec:gain_cm_window)
+   * - R22
+     - high
+     - A clean-clone CI run on another machine of the same kind took 17,443 CPU-s, about 22 R: a 2-core machine
+       would need about 145 min before release 3
+     - Lower the cost of one whole-filter run without dropping a corner, sample or row; aim each fault at a short
+       bench; count the budget in R (the CPU of the tt response run of commit da0ba17 on the same machine)
+     - clean-clone ``.ci/run`` under ``time``, with R measured the same day (README, Run times)
+     - Open (signoff/pending, ci_cpu)
+   * - R23
+     - high
+     - The drawn halves are not routed as mirror images; supply rejection fell from 108 dB (schematic) to 58 dB
+       (extraction) and follows the trim code
+     - Mirror-image tracks about a VSS line, shielded tail and shifter lines, VDD kept off them
+     - response at three corners; amp_gain's supply figure at codes 27, 32 and 37
+     - Open: release 2, part 4
+   * - R24
+     - medium
+     - amp_cm and amp_gain read v(outp) after ``ac`` without checking that it ran: a failed operating point leaves
+       the last plot, and the row can read a 0 % change
+     - Each analysis of amp_cm, amp_gain, ref_ladder and latch_decide is checked for a new plot (and a transient for its end
+       time); the benches print failed_analyses (failed_steps) and no figure when one failed
+     - tests/cases/bench_op_fails.patch on a copy: amp_cm printed failed_analyses = 9 and no figure, and the row
+       read "not measured" (doc/design-notes.md, Bench mechanics)
+     - Closed: ref_ladder at tt printed failed_analyses = 0 and its figures (k 0.9697)
+   * - R25
+     - low
+     - The benches named the kit's standard cells by a machine path; the README and merge_parallel.py say the
+       kit's mismatch scales with total area; the P half's bits spread wider; no row on the trim's steps
+     - The standard cells from the kit under $PDK_ROOT, as signoff writes them into each run's cells.spice; the
+       rest in release 2, part 4
+     - response and logic_cosim at tt with the include gone (doc/design-notes.md, Bench mechanics)
+     - Closed for the kit path; the rest open (release 2, part 4)
+   * - R26
+     - high
+     - The trim-range check leaves out the amplifier's own output offset, the largest term; no row sees SAT
+     - amp_gain prints the amplifier's output offset; measure/trim_range.py takes it with the latch's; the
+       response bench saves SAT (response.sat)
+     - ``make amp-mismatch``; tests/test_trim_range.py (10 mV at one input fails both ways)
+     - Open: the check with the amplifier's offset is not yet run (signoff/pending, trim_range); M6, the SAT row
+       and the range in release 2, part 4
+   * - R27
+     - medium
+     - latch_decide's threshold search read its decision without checking that the transient reached 197 ns
+     - failed_steps counts each transient that stopped early or made no plot; threshold_at_edge flags a threshold
+       at the bracket's edge; measure/trim_range.py refuses a sample unless both and wrong_decisions are zero
+     - tests/cases/latch_search_cut.patch on a copy: failed_steps = 20 at tt (0 on the tree);
+       tests/test_trim_range.py refuses each flag
+     - Closed

@@ -24,7 +24,7 @@ TONE_HZ = 2.0e6
 TONE_DELAY = 0.5e-6
 TONE_PERIODS = 2
 COLUMNS = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(phi1)", "v(rstn)", "v(done)", "v(vdd)", "v(tone)", "i(vsupply)",
-           *[f"v(trim{bit})" for bit in range(6)]]
+           *[f"v(trim{bit})" for bit in range(6)], "v(sat)"]
 
 
 def spectrum(impulse, frequencies, period):
@@ -156,7 +156,9 @@ def measure(record, untrimmed=False, tone=True):
     impulse, start = pulse_response(output[after], stimulus[after])
     impulse = extend(impulse)
     frequency, gain, attenuation = cutoff(impulse, period)
-    figures = [("clock_mhz", 1e-6 / period), ("trim_code", trim_code(record, supply, falls[after][start]))]
+    pulse_time = falls[after][start]
+    on_rail = int(sample(time, record["v(sat)"], [pulse_time])[0] > 0.5 * supply)
+    figures = [("clock_mhz", 1e-6 / period), ("trim_code", trim_code(record, supply, pulse_time)), ("sat", on_rail)]
     if untrimmed:
         return figures + [("fc_mhz_untrimmed", frequency / 1e6), ("fc_err_pct", (frequency / CUTOFF_HZ - 1) * 100)]
     window = (time >= falls[after][start]) & (time <= falls[after][start + SAMPLES - 1])

@@ -28,7 +28,7 @@ def write(path, columns):
 
 
 def filter_record(tmp_path, numerator, denominator, gain=1.0, tone_mv=10.0, output_tone_mv=0.05, period=PERIOD,
-                  swap=False, residue=0.0):
+                  swap=False, residue=0.0, sat=False):
     """A whole response record: reset, calibration, one pulse, its sampled response, then a supply tone.
 
     residue is what the network still holds when DONE rises, as a differential output that then decays through the
@@ -69,6 +69,7 @@ def filter_record(tmp_path, numerator, denominator, gain=1.0, tone_mv=10.0, outp
                "v(vdd)": SUPPLY + tone, "v(tone)": tone, "i(vsupply)": np.full_like(time, -0.5e-3)}
     for bit in range(6):
         columns[f"v(trim{bit})"] = np.full_like(time, SUPPLY * ((code >> bit) & 1))
+    columns["v(sat)"] = np.where(done > 0, SUPPLY * sat, 0.0)
     return write(tmp_path / "response.txt", columns)
 
 
@@ -99,7 +100,15 @@ def test_response_known_filter(tmp_path, cutoff_hz, gain):
     assert found["idd_ma"] == pytest.approx(0.5, rel=1e-6)
     assert found["rejection_db"] == pytest.approx(20 * np.log10(10 / 0.05), abs=0.2)
     assert found["trim_code"] == 37
+    assert found["sat"] == 0
     assert found["clock_mhz"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_sat_after_done_is_read(tmp_path):
+    print("SAT raised with DONE reads 1; the same record with SAT low reads 0")
+    numerator, denominator = signal.butter(2, 1.0e6, fs=1 / PERIOD)
+    assert figures(filter_record(tmp_path, numerator, denominator, sat=True))["sat"] == 1
+    assert figures(filter_record(tmp_path, numerator, denominator, sat=False))["sat"] == 0
 
 
 def test_overshoot_known_step(tmp_path):

@@ -7,16 +7,18 @@ import pytest
 from measure import trim_range
 
 
-def write_corner(folder, corner, lows, highs, offsets, kcal=200.0):
-    for index, (low, high) in enumerate(zip(lows, highs), start=1):
+def write_corner(folder, corner, lows, highs, offsets, kcal=200.0, amp_offsets=None):
+    amp_offsets = amp_offsets if amp_offsets is not None else [0.0] * len(lows)
+    for index, (low, high, amp_offset) in enumerate(zip(lows, highs, amp_offsets), start=1):
         log = folder / "amp_gain" / "spec" / "amp_gain" / f"{corner}_sample_{index}" / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text(f"gain_code0 = 0.9\nrange_low_pct = {low}\nrange_high_pct = {high}\n"
-                       f"gain_code32 = 0.97\nlsb_max_pct = 0.5\n")
+                       f"gain_code32 = 0.97\nlsb_max_pct = 0.5\noffset_out_mv = {amp_offset}\nfailed_analyses = 0\n")
     for index, offset in enumerate(offsets, start=1):
         log = folder / "latch_decide" / "spec" / "latch_decide" / f"{corner}_sample_{index}" / "run.log"
         log.parent.mkdir(parents=True)
-        log.write_text(f"pol=0 threshold_mv = 1 kcal_mv = {kcal}\noffset_mv = {offset}\nkcal_mv = {kcal}\n")
+        log.write_text(f"pol=0 threshold_mv = 1 kcal_mv = {kcal}\nwrong_decisions = 0\nfailed_steps = 0\n"
+                       f"threshold_at_edge = 0\noffset_mv = {offset}\nkcal_mv = {kcal}\n")
 
 
 def test_known_margins(tmp_path):
@@ -90,3 +92,39 @@ def test_sigma_is_the_sample_deviation(tmp_path):
     r = trim_range.evaluate(tmp_path, ["ss_cold"])[0]["ss_cold"]
     assert r["range_low_pct"][1] == pytest.approx(statistics.stdev(lows))
     assert r["range_low_pct"][2:] == (-10.0, -7.0)
+
+
+def test_amplifier_offset_spread_adds_to_the_latch(tmp_path):
+    # amplifier and latch each with sigma 2 mV against 200 mV: together 2*sqrt(2)/200 = 1.414 %
+    write_corner(tmp_path, "ss_cold", [-11, -10, -9], [11.5, 12, 12.5], [-2, 0, 2], amp_offsets=[2, 0, -2])
+    r = trim_range.evaluate(tmp_path, ["ss_cold"])[0]["ss_cold"]
+    assert r["amp_sigma_pct"] == pytest.approx(1.0)
+    assert r["offset_sigma_pct"] == pytest.approx(2 ** 0.5)
+    assert r["margin_high_pct"] == pytest.approx(10.0 - 4 * 2 ** 0.5 - 2)
+
+
+@pytest.mark.parametrize("shift", [10.0, -10.0])
+def test_ten_millivolts_at_one_input_fails(tmp_path, shift):
+    # 3.5 % left at each end with no amplifier offset; 10 mV in series with one input (about 9.7 mV at the
+    # output, against 200 mV) takes 4.85 % of each end, and either sign must fail
+    write_corner(tmp_path, "ss_cold", [-9, -9.5, -10], [9, 9.5, 10], [-1, 0, 1])
+    r = trim_range.evaluate(tmp_path, ["ss_cold"])[0]["ss_cold"]
+    assert r["margin_low_pct"] == pytest.approx(3.5)
+    assert trim_range.main([str(tmp_path), "--corners", "ss_cold"]) == 0
+    other = tmp_path / "shifted"
+    write_corner(other, "ss_cold", [-9, -9.5, -10], [9, 9.5, 10], [-1, 0, 1],
+                 amp_offsets=[shift * 0.97 + 0.1, shift * 0.97, shift * 0.97 - 0.1])
+    r = trim_range.evaluate(other, ["ss_cold"])[0]["ss_cold"]
+    assert r["offset_mean_pct"] == pytest.approx(4.85)
+    assert trim_range.main([str(other), "--corners", "ss_cold"]) == 1
+
+
+@pytest.mark.parametrize("bench, flag", [("latch_decide", "failed_steps"), ("latch_decide", "wrong_decisions"),
+                                         ("latch_decide", "threshold_at_edge"), ("amp_gain", "failed_analyses")])
+def test_a_flagged_sample_is_refused(tmp_path, bench, flag):
+    write_corner(tmp_path, "ss_cold", [-14, -14.5, -15], [14, 14.5, 15], [-1, 0, 1])
+    log = tmp_path / bench / "spec" / bench / "ss_cold_sample_3" / "run.log"
+    log.write_text(log.read_text().replace(f"{flag} = 0", f"{flag} = 1"))
+    with pytest.raises(trim_range.RangeError, match=flag):
+        trim_range.evaluate(tmp_path, ["ss_cold"])
+    assert trim_range.main([str(tmp_path), "--corners", "ss_cold"]) == 2

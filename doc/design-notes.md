@@ -230,6 +230,25 @@ and fix.** See Simulation time: xtrtol 1.
   temperature and the models from the corner alone; every figure at ss_cold and ff_hot in these notes and the README
   from before this change was at 1.2 V, and the runs behind the tables were repeated (see each table's run).
 
+- A failed analysis leaves ngspice's last plot current (review case R24): with the operating point failing, amp_cm
+  read the previous plot's gains and could print a 0 % change. amp_cm, amp_gain and ref_ladder now compare `$curplot` before
+  and after each `ac`, `op` and `tran` (and a transient's last time point with its stop time), print
+  `failed_analyses`, and print their figure only when none failed. tests/cases/bench_op_fails.patch (a deliberate
+  test bug: two sources in parallel at 0.5 and 0.6 V) makes every analysis fail: the patched copy printed
+  failed_analyses = 9 and no gain_cm_change_pct, and the row read "not measured" (`signoff sim signoff/amp.toml
+  amp_cm --corner tt` on a patched copy of this tree).
+- latch_decide's threshold search read `meas ... at=197n` after each `tran ... uic` without checking that the run
+  got there (review case R27): a step that stopped left the last decision and the bisection went on. Each search
+  and decision transient now checks for a new plot and its last time point (196.9 ns, 304.9 ns); the bench prints
+  failed_steps and threshold_at_edge (a threshold within 0.1 mV of the +-16 mV bracket), and measure/trim_range.py
+  refuses a sample unless failed_steps, wrong_decisions and the flag are zero (tests/test_trim_range.py).
+  tests/cases/latch_search_cut.patch (a deliberate test bug: the search transient stops at 150 ns) printed
+  failed_steps = 20 at tt, against 0 on this tree (`signoff sim signoff/sieve.toml latch_decide --corner tt`).
+- benches/sieve_tb.inc and benches/logic_cosim.sp included the kit's standard cells by a machine path (review case
+  R25). signoff writes the kit cells that a deck instantiates into the run's cells.spice from the kit under
+  $PDK_ROOT and drops a deck's own include of them, so the include is gone: logic_cosim ran at tt (trim_code 37, cal_cycles 122), and the response bench at tt gave
+  the figures of the run of commit da0ba17 (code 32, fc 0.99907 MHz, rejection 58.152 dB, sat 0).
+
 ## Transmission gates
 
 **Symptom.** A 2/4 um gate had 16 kOhm at 0.55 V and 7 kOhm at 0.65 V at ss_cold (1.14 V, -40 C), against 2.1 kOhm
