@@ -197,8 +197,11 @@ bench at one corner on the tree of the commit that made the change.
        and ff_hot; amp_cm's row takes the gain's change end to end
      - ``make cm-apart`` (doc/design-notes.md, Signal and reference CM apart); ``signoff sim signoff/amp.toml
        amp_cm``
-     - Open: the two parameters and the target exist; the table is not yet run. amp_cm end to end reads 2.51 %
-       (ss_cold), 1.92 % (tt) and 1.53 % (ff_hot) against 1 %, in signoff/pending (amp:spec:gain_cm_window)
+     - Closed for the benches and the table: ``make cm-apart`` at 5e-4 read fc 0.99334 and 1.0223 MHz at ss_cold
+       (codes 27 and 32; matched 1.0064) and 0.98488 and 1.0024 MHz at ff_hot (codes 35 and 38; matched 0.99227),
+       0.24 % and 0.15 % per 10 mV of CM difference, stated in the README's port table (doc/design-notes.md, Signal
+       and reference CM apart). amp_cm end to end reads 2.51 % (ss_cold), 1.92 % (tt) and 1.53 % (ff_hot) against
+       1 %, in signoff/pending (amp:spec:gain_cm_window)
    * - R22
      - high
      - A clean-clone CI run on another machine of the same kind took 17,443 CPU-s, about 22 R: a 2-core machine

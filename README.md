@@ -90,7 +90,7 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | INP, INN | in | CM 0.75 +- 0.03 V, full scale 400 mVpp differential; driven from 1 kOhm with 0.2 pF |
 | OUTP, OUTN | out | valid at the fall of PHI1; CM 0.80 V; load 0.5 pF each |
 | PHI1, PHI2 | in | two non-overlapping phases: period 25.0 ns, each high 11.5 ns, gaps 1.0 ns at the 50 % points |
-| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm |
+| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm. The search sets the gain at this CM, so a signal CM above the reference's raises fc by 0.24 % per 10 mV at ss_cold and 0.15 % per 10 mV at ff_hot (`make cm-apart`, doc/design-notes.md, Signal and reference CM apart): 60 mV apart, fc is 2.2 % high at ss_cold |
 | RSTN | in | active low; may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V; the search starts then, behind a two-flop synchroniser |
 | TRIM_OVR, TRIM_IN[5:0] | in | with TRIM_OVR high the search is skipped, the trim is TRIM_IN and DONE is high; when TRIM_OVR falls, DONE clears and a full search runs |
 | DONE, SAT | out | DONE is high once the trim is set, until RSTN falls; SAT is high if either pass ended on code 0 or 63 |
@@ -154,45 +154,11 @@ was refused ("not an extraction of this cell").
 
 ## Run times
 
-Clean-clone runs of `.ci/run` with an empty HOME, on this machine's 8 cores, nothing of the project running beside
-them except where said (from `time`):
-
-| Run | Wall time | CPU (user plus system) | user, system |
-|---|---|---|---|
-| commit 06ad9ee | 1490 s (24 min 50 s) | 9,967 s | 9,918 s, 48 s |
-| commit d36b034 (documents, signoff/pending and the amp-mismatch target changed) | 1816 s (30 min 16 s) | 12,680 s | 12,618 s, 62 s |
-| commit e6e2627 (documents and signoff/pending changed) | 1416 s (23 min 36 s) | 9,626 s | 9,579 s, 48 s |
-| commit 120ef50 (trtol 3 after DONE, the offset-storage latch) | 1257 s (20 min 57 s) | 8,246 s | 8,208 s, 38 s |
-| commit b510a7f (documents, signoff/pending and the amp-mismatch target changed) | 1166 s (19 min 26 s) | 7,606 s | 7,572 s, 34 s |
-| commit 1b3633e (the drawn amplifier, extracted and merged, in every filter run; both configurations; the planted faults) | 1977 s (32 min 57 s) | 9,928 s | 9,875 s, 54 s |
-| commit de9c78f (the SHIFT and TAIL lines of equal length) | 2354 s (39 min 14 s) | 12,104 s | 12,034 s, 70 s |
-| commit 6f38213 (the dummies on one net left out of the merged netlist) | 1886 s (31 min 26 s) | 10,172 s | 10,115 s, 57 s |
-| commit 7034950 (documents; amp_cm's trim bits through 1 kOhm) | 2392 s (39 min 52 s) | 12,373 s | 12,306 s, 67 s |
-| commit 80af9fa (documents, signoff/pending, a comment in the layout script) | 1889 s (31 min 29 s) | 9,777 s | 9,724 s, 53 s |
-
-`signoff run` (signoff/sieve.toml) took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of the first five. During the first 6 minutes of the first run, one
-latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
-decks, with the whole-filter runs at xtrtol 1 throughout; every whole-filter run took 20 % to 30 % longer in the
-second (from its deck's to its log's time stamp), with the same trim codes and figures: the same work, done more
-slowly by the machine. In the fourth, the response, untrimmed and slow-supply decks go on at xtrtol 3 once DONE is
-high (doc/design-notes.md, Simulation time); its 18 response runs took 341 to 389 s each, against 398 to 455 s in the
-third run. The fifth run gave the same figures as the fourth. Review case R20 asks for at most 12,000 CPU-seconds: the fourth run took 8,246, and the same slowing as
-in the second run (30 %) would bring it to about 10,700. On a 2-core machine 8,246 CPU-seconds are about 69 min of wall
-time, inside the 120 min that CI is given. The 18 response runs, the three untrimmed runs, the two slow-supply runs
-and the THD run went eight side by side. doc/design-notes.md, "Simulation time", says what was shortened and what each
-step saved; no corner, sample or row was dropped.
-
-From commit 1b3633e on, CI also draws, checks and extracts the amplifier (`signoff run signoff/amp.toml`, under a
-minute) and reruns function_tt once on the planted C6 fault (about 480 to 500 s), and every filter run simulates the
-extracted amplifier: its response runs took 394 to 436 s in the run of 1b3633e. The run of de9c78f, with the same
-circuits less 1 fF of line capacitance, went over the 12,000 CPU-seconds of review case R20: every run in it took 20 %
-to 30 % longer (response 434 to 587 s, untrimmed 205 to 214 s against 157 to 162 s, THD 797 s against 600 s) with the
-same figures, as in the slow run of d36b034. The run of 6f38213 took 10,172 CPU-seconds (response 394 to 517 s).
-The run of 7034950, with the same circuits and figures, took 12,373 (response 453 to 601 s): slowed as de9c78f was,
-and over the limit. The run of 80af9fa, the last, took 9,777. Two of the last four runs are over 12,000 CPU-seconds,
-so the budget is kept only when the machine is not slowed, and stands in signoff/pending (ci_cpu). On a 2-core machine 12,373 CPU-seconds are about 103 min of wall time, inside
-the 120 min that CI is given but without the margin that the limit keeps. doc/design-notes.md, "Extracted amplifier
-in the filter's runs", says what was tried.
+CI's CPU is counted in R, the CPU (user plus system) of one fixed run on the same machine the same day:
+`signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
+R22). On this machine (8 cores) R was 395.8 s on 2026-12-25. The budget is 13 R now and 16 R with release 3; the
+clean-clone CI run of this tree is not yet recorded here, and ci_cpu stands in signoff/pending. Earlier runs, in
+CPU-seconds of their own day, are in doc/design-notes.md, CI cost in R.
 
 ## Files
 

@@ -609,3 +609,116 @@ stands in signoff/pending (ci_cpu). Tried on a copy of the tree of commit 941984
 search skipped (TRIM_OVR at the reset code 32, the code that the search finds at tt) and the sine from 1.0 us, the
 run ending at 7.7 us: THD -79.638 dB against -79.439 dB with the search, in 399 CPU-s against 600 to 797 s. That
 saves about 3 % of a CI run, short of what a slowed machine adds. Not tried: the fault on a shorter run.
+
+## Signal and reference CM apart (review case R21)
+
+The port table lets INP/INN and VREFP/VREFN each sit anywhere in 0.75 +- 0.03 V; the search sets G at the
+reference's CM and the filter then runs at the signal's, and G follows the CM (amp_cm: 1.5 % to 2.5 % of G at code
+63 across the window). `make cm-apart` runs the response bench, nominal, with the two CMs at opposite ends of the
+window, both ways, at ss_cold and ff_hot (reltol 5e-4; the matched runs are the nominal runs of the 18 at 5e-4):
+
+| Corner | Signal CM, reference CM (V) | Code | fc (MHz) | Passband (dB) | Rejection (dB) |
+|---|---|---|---|---|---|
+| ss_cold | 0.72, 0.78 | 27 | 0.99334 | -0.341 | 75.1 |
+| ss_cold | 0.75, 0.75 | 29 | 1.0064 | -0.336 | 70.6 |
+| ss_cold | 0.78, 0.72 | 32 | 1.0223 | -0.133 | 57.6 |
+| ff_hot | 0.72, 0.78 | 35 | 0.98488 | -0.189 | 60.2 |
+| ff_hot | 0.75, 0.75 | 36 | 0.99227 | -0.103 | 59.1 |
+| ff_hot | 0.78, 0.72 | 38 | 1.0024 | +0.014 | 59.3 |
+
+fc rises with the signal's CM above the reference's: 0.24 % per 10 mV at ss_cold and 0.15 % per 10 mV at ff_hot
+(the change from -60 to +60 mV, over 12). At ss_cold with the signal 60 mV above the reference, fc is 2.2 % high:
+inside the 5 % rows, outside the 2 % stretch row. The passband held (-0.34 to +0.01 dB). The README's port table
+states it; a user who needs fc within 2 % keeps the two CMs within about 30 mV of each other at the cold corner.
+
+## CI cost in R (review case R22)
+
+Symptom: a clean-clone CI run of commit da0ba17 on another machine of this kind took 17,443 CPU-s, about 22 R,
+where R is the CPU of one fixed run, `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean
+clone of commit da0ba17, measured on the same machine the same day. On a 2-core machine that is about 145 min, over
+CI's 120, before release 3 adds its runs. Cause: 18 response runs of about 1 R each carry most of it, and each run
+spends about half its CPU in the search (0.7 to 3.75 us, at xtrtol 1), where the latch decides and the logic's
+bridges switch.
+
+R on this machine: 395.8 CPU-s (user 393.4 s, system 2.4 s; 6 min 36 s wall, with two to six other ngspice runs
+beside it), on 2026-12-25.
+
+What was tried, on copies of the decks that signoff wrote for this tree (the response bench, run by ngspice beside
+each other, CPU from `rusage` and `time`):
+
+| Setting | Time points | CPU | Code | fc (MHz) | Passband (dB) | Rejection (dB) |
+|---|---|---|---|---|---|---|
+| reltol 1e-4, xtrtol 1 then 3 (as before) | 48,869 | 400 s | 32 | 0.99907 | -0.0999 | 58.152 |
+| the same with `option reltol=1e-3` after DONE, before `resume` | 48,869 | 400 s | 32 | 0.99907 | -0.0999 | 58.152 |
+| reltol 3e-4, xtrtol 1 then 3 | 37,308 | 288 s | 32 | 0.99911 | -0.1016 | 58.155 |
+| reltol 5e-4, xtrtol 1 then 3 (taken) | 33,698 | 267 s | 32 | 0.99856 | -0.0929 | 58.153 |
+| reltol 5e-4, xtrtol 1 then 7 | 32,282 | 251 s | 32 | 0.99932 | -0.0986 | 58.131 |
+| reltol 5e-4, xtrtol 2 then 5 | 30,425 | 251 s | 32 | 0.99936 | -0.1001 | 58.147 |
+| reltol 5e-4, xtrtol 1 then 3, maximum step 2 ns | 30,885 | 262 s | 32 | 0.99863 | -0.0938 | 58.141 |
+
+- An `option` line in the control block after DONE changes nothing: the run had the same time points and figures.
+  ngspice's `option` sets the options of its default task, and `resume` goes on with the task that `tran` made;
+  only xtrtol, which ngspice reads again at `resume`, can change there. So reltol holds for the whole run, search
+  included.
+- reltol 1e-3 reproduced the review's two failures: ff_hot sample 3 stopped with "timestep too small" at 1.5881 us
+  in the search ("cause unrecorded", at a strobe; itl4 = 50 stopped at the same instant), and at ss_cold sample 5
+  the post refused the baseline (1.511 uV from a decay, against 0.8 uV). With rshunt = 1e12 or abstol = 1e-11 at
+  1e-3, or at 7e-4, the same sample went past 1.8 us: the stop moves with any change of the step sequence, so one
+  run that passes says nothing of the others, and 1e-3 was not taken.
+- At 5e-4 and 3e-4 both samples ran and read the codes of 1e-4 (36 and 30): fc 0.98966 and 0.98924 against 0.98947
+  MHz (ff_hot sample 3), 1.0056 and 1.0064 against 1.0060 MHz (ss_cold sample 5).
+- The 18 response runs at reltol 5e-4 with xtrtol 1 then 3 (signoff sim on a copy of this tree, four side by side),
+  against the same 18 at 1e-4 (a clean clone of commit da0ba17): every code the same but tt sample 3's (31 at 1e-4,
+  32 at 5e-4, and 32 with xtrtol 7 as well: that sample lies at a decision's edge); fc at the same code within
+  -0.084 % to +0.048 % (0.18 % at tt sample 3, one code up); passband within 0.017 dB, attenuation within 0.014 dB,
+  overshoot within 0.03 points, rejection within -1.11 to +1.15 dB (50 to 71 dB against 35). With xtrtol 7 after
+  DONE, ff_hot read +0.073 % to +0.092 % at every sample, nearer the 0.1 % that the change may cost, for about 6 %
+  less CPU: not taken.
+- The untrimmed runs at 5e-4 read -0.153 %, +1.507 % and -1.973 % (tt, ss_cold, ff_hot) against -0.10 %, +1.54 % and
+  -2.00 %; the slow-supply runs 0.9956 and 0.98925 MHz against 0.9962 and 0.9889 MHz, with codes 31 and 35.
+- THD at 5e-4 read -79.958 dB against -79.44 dB at 1e-4, 0.52 dB apart, and -78.09 dB at 2e-4 and -77.06 dB at
+  3e-4 (the deck's own `.option`, signoff sim thd at tt on copies of this tree): at 80 dB down the figure follows
+  the step control by 3 dB either way, 27 dB inside the limit. The THD deck keeps reltol 1e-4, so its figure stays
+  the one that the rows were signed on.
+
+Earlier clean-clone runs, moved here from the README (review case R22), in CPU-seconds of their own day and machine:
+
+Clean-clone runs of `.ci/run` with an empty HOME, on this machine's 8 cores, nothing of the project running beside
+them except where said (from `time`):
+
+| Run | Wall time | CPU (user plus system) | user, system |
+|---|---|---|---|
+| commit 06ad9ee | 1490 s (24 min 50 s) | 9,967 s | 9,918 s, 48 s |
+| commit d36b034 (documents, signoff/pending and the amp-mismatch target changed) | 1816 s (30 min 16 s) | 12,680 s | 12,618 s, 62 s |
+| commit e6e2627 (documents and signoff/pending changed) | 1416 s (23 min 36 s) | 9,626 s | 9,579 s, 48 s |
+| commit 120ef50 (trtol 3 after DONE, the offset-storage latch) | 1257 s (20 min 57 s) | 8,246 s | 8,208 s, 38 s |
+| commit b510a7f (documents, signoff/pending and the amp-mismatch target changed) | 1166 s (19 min 26 s) | 7,606 s | 7,572 s, 34 s |
+| commit 1b3633e (the drawn amplifier, extracted and merged, in every filter run; both configurations; the planted faults) | 1977 s (32 min 57 s) | 9,928 s | 9,875 s, 54 s |
+| commit de9c78f (the SHIFT and TAIL lines of equal length) | 2354 s (39 min 14 s) | 12,104 s | 12,034 s, 70 s |
+| commit 6f38213 (the dummies on one net left out of the merged netlist) | 1886 s (31 min 26 s) | 10,172 s | 10,115 s, 57 s |
+| commit 7034950 (documents; amp_cm's trim bits through 1 kOhm) | 2392 s (39 min 52 s) | 12,373 s | 12,306 s, 67 s |
+| commit 80af9fa (documents, signoff/pending, a comment in the layout script) | 1889 s (31 min 29 s) | 9,777 s | 9,724 s, 53 s |
+
+`signoff run` (signoff/sieve.toml) took 1466 s, 1791 s, 1397 s, 1239 s and 1149 s of the first five. During the first 6 minutes of the first run, one
+latch_decide run of 309 CPU-seconds (not counted above) ran beside it. The first three runs had the same circuits and
+decks, with the whole-filter runs at xtrtol 1 throughout; every whole-filter run took 20 % to 30 % longer in the
+second (from its deck's to its log's time stamp), with the same trim codes and figures: the same work, done more
+slowly by the machine. In the fourth, the response, untrimmed and slow-supply decks go on at xtrtol 3 once DONE is
+high (Simulation time, above); its 18 response runs took 341 to 389 s each, against 398 to 455 s in the
+third run. The fifth run gave the same figures as the fourth. Review case R20 asks for at most 12,000 CPU-seconds: the fourth run took 8,246, and the same slowing as
+in the second run (30 %) would bring it to about 10,700. On a 2-core machine 8,246 CPU-seconds are about 69 min of wall
+time, inside the 120 min that CI is given. The 18 response runs, the three untrimmed runs, the two slow-supply runs
+and the THD run went eight side by side. "Simulation time", above, says what was shortened and what each
+step saved; no corner, sample or row was dropped.
+
+From commit 1b3633e on, CI also draws, checks and extracts the amplifier (`signoff run signoff/amp.toml`, under a
+minute) and reruns function_tt once on the planted C6 fault (about 480 to 500 s), and every filter run simulates the
+extracted amplifier: its response runs took 394 to 436 s in the run of 1b3633e. The run of de9c78f, with the same
+circuits less 1 fF of line capacitance, went over the 12,000 CPU-seconds of review case R20: every run in it took 20 %
+to 30 % longer (response 434 to 587 s, untrimmed 205 to 214 s against 157 to 162 s, THD 797 s against 600 s) with the
+same figures, as in the slow run of d36b034. The run of 6f38213 took 10,172 CPU-seconds (response 394 to 517 s).
+The run of 7034950, with the same circuits and figures, took 12,373 (response 453 to 601 s): slowed as de9c78f was,
+and over the limit. The run of 80af9fa, the last, took 9,777. Two of the last four runs are over 12,000 CPU-seconds,
+so the budget is kept only when the machine is not slowed, and stands in signoff/pending (ci_cpu). On a 2-core machine 12,373 CPU-seconds are about 103 min of wall time, inside
+the 120 min that CI is given but without the margin that the limit keeps. "Extracted amplifier in the filter's runs",
+above, says what was tried.
