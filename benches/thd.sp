@@ -3,7 +3,7 @@
 .param hold={ramp+1n} settled={ramp+2n}
 * the sine starts after the calibration; the last period (5 us) is analysed, about 2 us after DONE
 .param sine_at=4.0u
-* reltol 1e-4 here, against the configuration's 5e-4 (review case R22): the harmonics lie about 80 dB down, where the
+* reltol 1e-4 here, against the configuration's 4e-4 (review case R22): the harmonics lie about 80 dB down, where the
 * step control's error shows; THD read -79.44 dB at 1e-4, -78.09 at 2e-4, -77.06 at 3e-4 and -79.96 at 5e-4
 * (doc/design-notes.md, CI cost in R)
 .option reltol=1e-4

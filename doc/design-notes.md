@@ -651,7 +651,7 @@ each other, CPU from `rusage` and `time`):
 | reltol 1e-4, xtrtol 1 then 3 (as before) | 48,869 | 400 s | 32 | 0.99907 | -0.0999 | 58.152 |
 | the same with `option reltol=1e-3` after DONE, before `resume` | 48,869 | 400 s | 32 | 0.99907 | -0.0999 | 58.152 |
 | reltol 3e-4, xtrtol 1 then 3 | 37,308 | 288 s | 32 | 0.99911 | -0.1016 | 58.155 |
-| reltol 5e-4, xtrtol 1 then 3 (taken) | 33,698 | 267 s | 32 | 0.99856 | -0.0929 | 58.153 |
+| reltol 5e-4, xtrtol 1 then 3 (taken first, then 4e-4: below) | 33,698 | 267 s | 32 | 0.99856 | -0.0929 | 58.153 |
 | reltol 5e-4, xtrtol 1 then 7 | 32,282 | 251 s | 32 | 0.99932 | -0.0986 | 58.131 |
 | reltol 5e-4, xtrtol 2 then 5 | 30,425 | 251 s | 32 | 0.99936 | -0.1001 | 58.147 |
 | reltol 5e-4, xtrtol 1 then 3, maximum step 2 ns | 30,885 | 262 s | 32 | 0.99863 | -0.0938 | 58.141 |
@@ -680,6 +680,31 @@ each other, CPU from `rusage` and `time`):
   3e-4 (the deck's own `.option`, signoff sim thd at tt on copies of this tree): at 80 dB down the figure follows
   the step control by 3 dB either way, 27 dB inside the limit. The THD deck keeps reltol 1e-4, so its figure stays
   the one that the rows were signed on.
+- The clean-clone CI run of commit 4555d51 (reltol 5e-4, empty HOME, 8 cores, nothing else running) took 20 min 6 s
+  and 5,597 CPU-s (user 5,565 s, system 32 s), 14.1 R; each response run took 217 to 245 s, THD (at 1e-4) 479 s,
+  slow_ramp 189 to 191 s, untrimmed 93 to 96 s (from each run's deck and log time stamps). Every row read as in the
+  18 runs above, and THD -79.439 dB. But it ended SIGNOFF FAIL: the planted C6 fault was not caught. Its response
+  run at tt gave no value, since the post refused the baseline (34.2 mV of calibration residue, 1.230 uV from a
+  decay against 0.8 uV); the residue of the 30-sample fit was 5.68 uV at the first sample and below 0.3 uV after it,
+  and the last 20 samples fit to 0.008 uV: a step-control error at one sample, not the circuit. The same deck at
+  1e-4, 3e-4 and 4e-4 fit to 0.003, 0.015 and 0.022 uV and read fc 0.45486, 0.45474 and 0.45449 MHz, which fails
+  function_tt as before (228 to 339 CPU-s). The 18 normal records at 5e-4 fit to 0.001 to 0.21 uV. The whole-filter
+  decks take reltol 4e-4.
+
+Not done, with the reason:
+- The supply tone in the wait after DONE, ending before the pulse. On the record of the tt run (reltol 1e-4) the
+  output still holds the calibration's +-Vcal after DONE: -168.6 mV at the first sample, 4.2 mV at DONE + 0.6 us,
+  0.15 mV at DONE + 1.1 us, decaying through the filter's two poles. The tone's share of the output is 12.6 uV at
+  58 dB (0.3 uV at the 90 dB that review case R23 asks for), so a window from DONE + 0.5 us would read the decay, not
+  the tone, unless the decay were fitted with the tone in one model. With the tone from DONE and the 30 baseline
+  samples after it, the pulse would come 2.25 us after DONE in place of 1.25 us and the run would end 0.55 us sooner:
+  about 5 % of a run, for a new fit that its tests would have to hold at 0.3 uV. Left for release 2, part 4, where the
+  rejection figure is reworked.
+- The planted C6 fault on a shorter bench. The C6 slip lives in spice/sieve_net.spice, which only the whole-filter
+  benches include; of those, the response bench at tt carries function_tt, a bound row at one corner. untrimmed's
+  row (cutoff_untrimmed) has no limit, and slow_supply runs at two corners, so a fault on it would rerun two runs.
+  The fault stays on function_tt: one response run at tt, now about two thirds of R. The layout fault of
+  signoff/amp.toml reruns LVS only (11 s).
 
 Earlier clean-clone runs, moved here from the README (review case R22), in CPU-seconds of their own day and machine:
 
