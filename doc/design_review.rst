@@ -197,11 +197,11 @@ bench at one corner on the tree of the commit that made the change.
        and ff_hot; amp_cm's row takes the gain's change end to end
      - ``make cm-apart`` (doc/design-notes.md, Signal and reference CM apart); ``signoff sim signoff/amp.toml
        amp_cm``
-     - Closed for the benches and the table: ``make cm-apart`` at 5e-4 read fc 0.99334 and 1.0223 MHz at ss_cold
-       (codes 27 and 32; matched 1.0064) and 0.98488 and 1.0024 MHz at ff_hot (codes 35 and 38; matched 0.99227),
-       0.24 % and 0.15 % per 10 mV of CM difference, stated in the README's port table (doc/design-notes.md, Signal
-       and reference CM apart). amp_cm end to end reads 2.51 % (ss_cold), 1.92 % (tt) and 1.53 % (ff_hot) against
-       1 %, in signoff/pending (amp:spec:gain_cm_window)
+     - Closed for the benches and the table: ``make cm-apart`` (reltol 4e-4, tree of commit ce53bca) read fc
+       0.99388 and 1.0229 MHz at ss_cold (codes 27 and 32; matched 1.0071) and 0.98445 and 1.0019 MHz at ff_hot
+       (codes 35 and 38; matched 0.99169), 0.24 % and 0.15 % per 10 mV of CM difference, stated in the README's port
+       table (doc/design-notes.md, Signal and reference CM apart). amp_cm end to end reads 2.51 % (ss_cold), 1.92 %
+       (tt) and 1.53 % (ff_hot) against 1 %, in signoff/pending (amp:spec:gain_cm_window)
    * - R22
      - high
      - A clean-clone CI run on another machine of the same kind took 17,443 CPU-s, about 22 R: a 2-core machine
@@ -209,7 +209,10 @@ bench at one corner on the tree of the commit that made the change.
      - Lower the cost of one whole-filter run without dropping a corner, sample or row; aim each fault at a short
        bench; count the budget in R (the CPU of the tt response run of commit da0ba17 on the same machine)
      - clean-clone ``.ci/run`` under ``time``, with R measured the same day (README, Run times)
-     - Open (signoff/pending, ci_cpu)
+     - Open (signoff/pending, ci_cpu): the whole-filter runs at reltol 4e-4 (the THD deck at 1e-4) read the codes
+       of 1e-4 but one, one code off, and fc within 0.05 % at the same code; the clean-clone CI run of commit
+       bb45300 took 5,931 CPU-s, 17.5 R (R = 339.8 s), against 13 R; commit da0ba17's, the same day, 23.2 R
+       (doc/design-notes.md, CI cost in R; README, Run times)
    * - R23
      - high
      - The drawn halves are not routed as mirror images; supply rejection fell from 108 dB (schematic) to 58 dB

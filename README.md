@@ -24,31 +24,31 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 6f38213 with an empty HOME (its
-spec/table.md and each run's post.log and run.log). The amplifier with its trim DAC is simulated as drawn: Magic's
+Every figure below is from one run of `.ci/run` on a clean clone of commit bb45300 with an empty HOME (its
+spec/table.md and values.csv and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below). The amplifier with its trim DAC is simulated as drawn: Magic's
 extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
 Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
 runs them with the calibration logic in Icarus, at the corner's process, supply and temperature.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99907 | 1.0067 | 0.99189 | 0.9942 to 0.9998 (tt), 1.0049 to 1.0077 (ss_cold), 0.9895 to 0.9924 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.100 | -0.337 | -0.093 | -0.374 to -0.090 |
-| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.98 | 28.94 | 28.938 to 28.989 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 58.2 | 70.6 | 59.1 | 50.2 to 64.0 (tt), 50.2 to 67.8 (ss_cold), 50.7 to 59.2 (ff_hot) |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99878 | 1.0071 | 0.99169 | 0.9939 to 0.9993 (tt), 1.0053 to 1.0080 (ss_cold), 0.9860 to 0.9922 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.099 | -0.341 | -0.092 | -0.372 to -0.087 |
+| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.97 | 28.95 | 28.933 to 28.989 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 58.2 | 70.6 | 59.1 | 50.4 to 64.6 (tt), 50.2 to 69.0 (ss_cold), 50.7 to 59.2 (ff_hot) |
 | THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.44 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.620 | 0.493 to 0.499 (tt) |
-| Step overshoot (%) | at most 20 | 2.24 | 2.40 | 2.07 | 2.04 to 2.41 |
+| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.621 | 0.493 to 0.499 (tt) |
+| Step overshoot (%) | at most 20 | 2.24 | 2.39 | 2.07 | 1.98 to 2.41 |
 | Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.129 | 0.112, 0.149 | 0.079, 0.113 | |
 | In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 67.7 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.10 | +1.54 | -2.00 | |
-| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9962 | | 0.9889 | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.13 | +1.57 | -2.02 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9958 | | 0.9887 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
 The trim codes found were 31 to 33 at tt, 28 to 31 at ss_cold and 35 to 37 at ff_hot (32, 29 and 36 in the nominal
-runs). The bias reaches 0.1 % of its final current within 0.275 us at every corner and both temperatures (startup
+runs), and SAT stayed low in all 18 (response.sat, recorded for review case R26; no row holds it yet). The bias reaches 0.1 % of its final current within 0.275 us at every corner and both temperatures (startup
 bench, settle_0p1_us). The supply rejection was 108 to 110 dB on the symmetric schematic: the drawn halves differ in
 their wiring capacitance. The blocks at the crossings of the specification's ranges are in doc/design-notes.md,
 Crossings (run on the schematic of release 2, part 1).
@@ -78,8 +78,9 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | `make mismatch` | The response bench at typical with the rows' mismatch samples |
 | `make test` | What CI runs: the measurement and logic tests, then `signoff run` on signoff/amp.toml and on signoff/sieve.toml (every corner and mismatch sample), after printing `signoff/pending` |
 | `make amp-headroom` | Review case R14: the amplifier's current-source margins over the input CM window, at ss_cold and at the passives-against-transistors crossing; on the schematic, whose devices it reads by name |
-| `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs, which fails if the range falls short (doc/design-notes.md, Trim range); outside CI |
+| `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs (the amplifier's output offset with the latch's; a sample whose analyses failed is refused), which fails if the range falls short (doc/design-notes.md, Trim range); outside CI |
 | `make crossings` | Each block's shortest bench once at ss_cold and at the three crossings of `crossings/crossings.toml`; outside CI |
+| `make cm-apart` | Review case R21: the response bench, nominal, at ss_cold and ff_hot with the signal's CM and the reference's at opposite ends of the window, both ways (four whole-filter runs; doc/design-notes.md, Signal and reference CM apart); outside CI |
 | `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
 
 ## Ports
@@ -90,7 +91,7 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | INP, INN | in | CM 0.75 +- 0.03 V, full scale 400 mVpp differential; driven from 1 kOhm with 0.2 pF |
 | OUTP, OUTN | out | valid at the fall of PHI1; CM 0.80 V; load 0.5 pF each |
 | PHI1, PHI2 | in | two non-overlapping phases: period 25.0 ns, each high 11.5 ns, gaps 1.0 ns at the 50 % points |
-| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm. The search sets the gain at this CM, so a signal CM above the reference's raises fc by 0.24 % per 10 mV at ss_cold and 0.15 % per 10 mV at ff_hot (`make cm-apart`, doc/design-notes.md, Signal and reference CM apart): 60 mV apart, fc is 2.2 % high at ss_cold |
+| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm. The search sets the gain at this CM, so a signal CM above the reference's raises fc by 0.24 % per 10 mV at ss_cold and 0.15 % per 10 mV at ff_hot (`make cm-apart`, doc/design-notes.md, Signal and reference CM apart): 60 mV apart, fc is 2.3 % high at ss_cold |
 | RSTN | in | active low; may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V; the search starts then, behind a two-flop synchroniser |
 | TRIM_OVR, TRIM_IN[5:0] | in | with TRIM_OVR high the search is skipped, the trim is TRIM_IN and DONE is high; when TRIM_OVR falls, DONE clears and a full search runs |
 | DONE, SAT | out | DONE is high once the trim is set, until RSTN falls; SAT is high if either pass ended on code 0 or 63 |
@@ -154,11 +155,42 @@ was refused ("not an extraction of this cell").
 
 ## Run times
 
-CI's CPU is counted in R, the CPU (user plus system) of one fixed run on the same machine the same day:
+CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
 `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
-R22). On this machine (8 cores) R was 395.8 s on 2026-12-25. The budget is 13 R now and 16 R with release 3; the
-clean-clone CI run of this tree is not yet recorded here, and ci_cpu stands in signoff/pending. Earlier runs, in
-CPU-seconds of their own day, are in doc/design-notes.md, CI cost in R.
+R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 2026-12-25) R was 339.8 s (user
+337.9 s, system 2.0 s, nothing else running); the same run took 335 s inside that commit's own CI run, eight runs
+side by side, so the unit holds under CI's load.
+
+The clean-clone run of `.ci/run` of commit bb45300, with an empty HOME, on this machine's 8 cores with nothing else
+running (from `time`): 20 min 57 s wall, 5,931 CPU-s (user 5,899 s, system 32 s), 17.5 R. Both configurations ran
+whole: signoff/amp.toml and signoff/sieve.toml ended SIGNOFF OPEN, with only the items of signoff/pending open, and
+both planted faults were caught. The same day, a clean-clone run of commit da0ba17 took 25 min 39 s and 7,877 CPU-s
+(user 7,838 s, system 39 s), 23.2 R, with the figures of the README of that commit.
+
+CPU by bench (each run's deck and log time stamps; each ngspice run is one thread and at most eight ran at a time
+on the eight cores, so a run's wall time is its CPU time):
+
+| Bench | Runs | CPU a run, bb45300 | CPU, bb45300 | R | CPU, da0ba17 | R |
+|---|---|---|---|---|---|---|
+| response: three corners, nominal and five mismatch samples each | 18 | 223 to 272 s | 4,455 s | 13.1 | 6,009 s | 17.7 |
+| response at tt on the planted C6 fault | 1 | 233 s | 233 s | 0.7 | 337 s | 1.0 |
+| thd (tt; reltol 1e-4 in both) | 1 | 474 s | 474 s | 1.4 | 480 s | 1.4 |
+| slow_ramp (tt, ff_hot) | 2 | 194 to 200 s | 394 s | 1.2 | 574 s | 1.7 |
+| untrimmed (three corners) | 3 | 95 to 97 s | 287 s | 0.8 | 389 s | 1.1 |
+| the rest: build, tests, startup, noise, logic, signoff/amp.toml with its fault, signoff's own work | | | 88 s | 0.3 | 88 s | 0.3 |
+| Total | | | 5,931 s | 17.5 | 7,877 s | 23.2 |
+
+The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
+35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
+control. doc/design-notes.md, CI cost in R, has the runs that chose it and what else was tried.
+
+Release 3 will add, by estimate: the model bench at three corners (block runs of the amplifier, the ladder and the
+network, the model in Icarus, and one transistor run at the found code, about as long as an untrimmed run: 1.3 to
+2.2 R), its planted fault (the same again if its row runs at three corners, 0.5 to 0.8 R if it is aimed at one
+corner), the flow (OpenROAD on a block of about a hundred cells, 0.4 to 0.7 R) and the logic bench (under 0.1 R):
+2 to 5 R, which would take the whole brief to about 20 to 23 R against 16. The CPU total stands in signoff/pending
+(ci_cpu) until it holds the budget. Earlier runs, in CPU-seconds of their own day, are in doc/design-notes.md, CI
+cost in R.
 
 ## Files
 
@@ -169,19 +201,23 @@ CPU-seconds of their own day, are in doc/design-notes.md, CI cost in R.
 | `rtl/` | sieve_cal.sv, the calibration search |
 | `benches/` | ngspice decks: the filter benches behind the rows and one bench for each block |
 | `measure/` | Python scripts that turn the benches' records into figures |
-| `tests/` | pytest tests of the measurement scripts and of layout/merge_parallel.py, the logic testbench, and test inputs in `tests/cases/` (the two planted faults among them, as patches) |
+| `tests/` | pytest tests of the measurement scripts and of layout/merge_parallel.py, a test that each planted patch says it is a test bug and still applies, the logic testbench, and test inputs in `tests/cases/` (the two planted faults and two planted bench bugs, as patches) |
 | `signoff/` | `sieve.toml` (the filter: benches, cells, its planted circuit fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
 | `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
-| `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R20, each with its fix, the run that closes it and its state) |
+| `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
 
 ## Status
 
-Release 2, part 2: the amplifier with its trim DAC is drawn in Magic, clean in the kit's DRC and in LVS, and every
-whole-filter run simulates it extracted, at the three corners with five mismatch samples each; two planted faults
-(a switch left off its tail line in the layout, C6 on VSS in the network) are caught. The crossings of the
-specification's ranges (doc/design-notes.md, Crossings) were run on the schematic of release 2, part 1. What is not
-met or not built yet stands in `signoff/pending`, which CI prints before the sign-off verdicts: the block's own row
-across the input CM window at ss_cold, the trim's largest step with mismatch, two budgets at the ff_hot_low
-crossing, the CI's CPU total on a slow machine, the real-number model, the self-checking bench around it, the logic through the OpenROAD flow, the two
-faults that come with them, and the datasheet.
+Release 2, part 3: the whole-filter runs at reltol 4e-4 cost about a third less CPU with the same codes (one sample
+one code off) and fc within 0.05 % at the same code; the benches check that each analysis ran (review cases R24 and
+R27), reach the kit's cells through signoff (R25), and set the signal's and the reference's CM apart (R21,
+`make cm-apart`). Release 2, part 2 drew the amplifier with its trim DAC in Magic, clean in the kit's DRC and in
+LVS; every whole-filter run simulates it extracted, at the three corners with five mismatch samples each; two
+planted faults (a switch left off its tail line in the layout, C6 on VSS in the network) are caught. The crossings
+of the specification's ranges (doc/design-notes.md, Crossings) were run on the schematic of release 2, part 1. What
+is not met or not built yet stands in `signoff/pending`, which CI prints before the sign-off verdicts: the block's
+own row across the input CM window, the trim range with the amplifier's offset (not yet run), the trim's largest
+step with mismatch, two budgets at the ff_hot_low crossing, the CI's CPU total in R, the real-number model, the
+self-checking bench around it, the logic through the OpenROAD flow, the two faults that come with them, and the
+datasheet.

@@ -615,21 +615,24 @@ saves about 3 % of a CI run, short of what a slowed machine adds. Not tried: the
 The port table lets INP/INN and VREFP/VREFN each sit anywhere in 0.75 +- 0.03 V; the search sets G at the
 reference's CM and the filter then runs at the signal's, and G follows the CM (amp_cm: 1.5 % to 2.5 % of G at code
 63 across the window). `make cm-apart` runs the response bench, nominal, with the two CMs at opposite ends of the
-window, both ways, at ss_cold and ff_hot (reltol 5e-4; the matched runs are the nominal runs of the 18 at 5e-4):
+window, both ways, at ss_cold and ff_hot (on the tree of commit ce53bca, reltol 4e-4; the matched runs are the
+nominal runs of the clean-clone CI run of commit bb45300, the same circuits and settings):
 
 | Corner | Signal CM, reference CM (V) | Code | fc (MHz) | Passband (dB) | Rejection (dB) |
 |---|---|---|---|---|---|
-| ss_cold | 0.72, 0.78 | 27 | 0.99334 | -0.341 | 75.1 |
-| ss_cold | 0.75, 0.75 | 29 | 1.0064 | -0.336 | 70.6 |
-| ss_cold | 0.78, 0.72 | 32 | 1.0223 | -0.133 | 57.6 |
-| ff_hot | 0.72, 0.78 | 35 | 0.98488 | -0.189 | 60.2 |
-| ff_hot | 0.75, 0.75 | 36 | 0.99227 | -0.103 | 59.1 |
-| ff_hot | 0.78, 0.72 | 38 | 1.0024 | +0.014 | 59.3 |
+| ss_cold | 0.72, 0.78 | 27 | 0.99388 | -0.346 | 75.0 |
+| ss_cold | 0.75, 0.75 | 29 | 1.0071 | -0.341 | 70.6 |
+| ss_cold | 0.78, 0.72 | 32 | 1.0229 | -0.141 | 57.6 |
+| ff_hot | 0.72, 0.78 | 35 | 0.98445 | -0.181 | 60.2 |
+| ff_hot | 0.75, 0.75 | 36 | 0.99169 | -0.092 | 59.1 |
+| ff_hot | 0.78, 0.72 | 38 | 1.0019 | +0.025 | 59.3 |
 
 fc rises with the signal's CM above the reference's: 0.24 % per 10 mV at ss_cold and 0.15 % per 10 mV at ff_hot
-(the change from -60 to +60 mV, over 12). At ss_cold with the signal 60 mV above the reference, fc is 2.2 % high:
-inside the 5 % rows, outside the 2 % stretch row. The passband held (-0.34 to +0.01 dB). The README's port table
+(the change from -60 to +60 mV, over 12). At ss_cold with the signal 60 mV above the reference, fc is 2.3 % high:
+inside the 5 % rows, outside the 2 % stretch row. The passband held (-0.35 to +0.03 dB). The README's port table
 states it; a user who needs fc within 2 % keeps the two CMs within about 30 mV of each other at the cold corner.
+The same four runs at reltol 5e-4 (commit 4555d51's tree) read 0.99334, 1.0223, 0.98488 and 1.0024 MHz with the
+same codes.
 
 ## CI cost in R (review case R22)
 
@@ -640,8 +643,7 @@ CI's 120, before release 3 adds its runs. Cause: 18 response runs of about 1 R e
 spends about half its CPU in the search (0.7 to 3.75 us, at xtrtol 1), where the latch decides and the logic's
 bridges switch.
 
-R on this machine: 395.8 CPU-s (user 393.4 s, system 2.4 s; 6 min 36 s wall, with two to six other ngspice runs
-beside it), on 2026-12-25.
+R on this machine: 339.8 CPU-s on 2026-12-25 (below).
 
 What was tried, on copies of the decks that signoff wrote for this tree (the response bench, run by ngspice beside
 each other, CPU from `rusage` and `time`):
@@ -681,7 +683,7 @@ each other, CPU from `rusage` and `time`):
   the step control by 3 dB either way, 27 dB inside the limit. The THD deck keeps reltol 1e-4, so its figure stays
   the one that the rows were signed on.
 - The clean-clone CI run of commit 4555d51 (reltol 5e-4, empty HOME, 8 cores, nothing else running) took 20 min 6 s
-  and 5,597 CPU-s (user 5,565 s, system 32 s), 14.1 R; each response run took 217 to 245 s, THD (at 1e-4) 479 s,
+  and 5,597 CPU-s (user 5,565 s, system 32 s), 16.5 R; each response run took 217 to 245 s, THD (at 1e-4) 479 s,
   slow_ramp 189 to 191 s, untrimmed 93 to 96 s (from each run's deck and log time stamps). Every row read as in the
   18 runs above, and THD -79.439 dB. But it ended SIGNOFF FAIL: the planted C6 fault was not caught. Its response
   run at tt gave no value, since the post refused the baseline (34.2 mV of calibration residue, 1.230 uV from a
@@ -690,6 +692,23 @@ each other, CPU from `rusage` and `time`):
   1e-4, 3e-4 and 4e-4 fit to 0.003, 0.015 and 0.022 uV and read fc 0.45486, 0.45474 and 0.45449 MHz, which fails
   function_tt as before (228 to 339 CPU-s). The 18 normal records at 5e-4 fit to 0.001 to 0.21 uV. The whole-filter
   decks take reltol 4e-4.
+- The clean-clone CI run of commit bb45300 (reltol 4e-4) took 20 min 57 s and 5,931 CPU-s (user 5,899 s, system
+  32 s) and ended SIGNOFF OPEN for both configurations, the C6 fault caught. Against the 18 runs at 1e-4: every code
+  the same but ff_hot sample 3's (36 at 1e-4, 35 at 4e-4; fc 0.98947 against 0.98597 MHz, one code down), fc at the
+  same code within -0.051 % to +0.040 %, passband within 0.009 dB, attenuation within 0.011 dB, rejection within
+  -0.74 to +1.14 dB; THD -79.439 dB as before (its deck at 1e-4). Each response run took 223 to 272 s.
+- R, the tt response run of commit da0ba17 on a clean clone, took 339.8 CPU-s (user 337.9 s, system 2.0 s; 5 min 40 s
+  wall) alone after the CI run, and 335 s inside a clean-clone CI run of commit da0ba17 the same day (eight runs side
+  by side). Early in the day it took 395.8 s, with two to five other ngspice runs beside it; the later figure
+  matches the same run inside that day's CI run, so 339.8 s is the unit here. That CI run of da0ba17 took 25 min 39 s and 7,877 CPU-s (user 7,838 s, system
+  39 s), 23.2 R; the run of bb45300 took 17.5 R: 25 % less, against the 41 % that 13 R asks. Its response runs took
+  223 to 272 s against 318 to 348 s (26 % less under CI's load, where the side-by-side trials above gave a third).
+- Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5. In each, the search (0.7 to 3.75 us
+  at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
+  in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
+  the 1 ns maximum step between them. The search is the product's (122 cycles), every sample must calibrate, and the points sit at the edges
+  where the switches and the latch move, so what is left is in the step control of the search, where reltol 1e-3
+  and trtol 5 or 7 stopped runs.
 
 Not done, with the reason:
 - The supply tone in the wait after DONE, ending before the pulse. On the record of the tt run (reltol 1e-4) the
