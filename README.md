@@ -161,24 +161,25 @@ R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 
 337.9 s, system 2.0 s, nothing else running); the same run took 335 s inside that commit's own CI run, eight runs
 side by side, so the unit holds under CI's load.
 
-The clean-clone run of `.ci/run` of commit bb45300, with an empty HOME, on this machine's 8 cores with nothing else
-running (from `time`): 20 min 57 s wall, 5,931 CPU-s (user 5,899 s, system 32 s), 17.5 R. Both configurations ran
+The clean-clone run of `.ci/run` of commit 0b862fc, with an empty HOME, on this machine's 8 cores with nothing else
+running (from `time`): 20 min 44 s wall, 5,827 CPU-s (user 5,794 s, system 33 s), 17.1 R. Both configurations ran
 whole: signoff/amp.toml and signoff/sieve.toml ended SIGNOFF OPEN, with only the items of signoff/pending open, and
-both planted faults were caught. The same day, a clean-clone run of commit da0ba17 took 25 min 39 s and 7,877 CPU-s
-(user 7,838 s, system 39 s), 23.2 R, with the figures of the README of that commit.
+both planted faults were caught; every figure was that of the run of commit bb45300 (Results, above), which took
+5,931 CPU-s. The same day, a clean-clone run of commit da0ba17 took 25 min 39 s and 7,877 CPU-s (user 7,838 s,
+system 39 s), 23.2 R, with the figures of the README of that commit.
 
 CPU by bench (each run's deck and log time stamps; each ngspice run is one thread and at most eight ran at a time
 on the eight cores, so a run's wall time is its CPU time):
 
-| Bench | Runs | CPU a run, bb45300 | CPU, bb45300 | R | CPU, da0ba17 | R |
+| Bench | Runs | CPU a run, 0b862fc | CPU, 0b862fc | R | CPU, da0ba17 | R |
 |---|---|---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 223 to 272 s | 4,455 s | 13.1 | 6,009 s | 17.7 |
-| response at tt on the planted C6 fault | 1 | 233 s | 233 s | 0.7 | 337 s | 1.0 |
-| thd (tt; reltol 1e-4 in both) | 1 | 474 s | 474 s | 1.4 | 480 s | 1.4 |
-| slow_ramp (tt, ff_hot) | 2 | 194 to 200 s | 394 s | 1.2 | 574 s | 1.7 |
-| untrimmed (three corners) | 3 | 95 to 97 s | 287 s | 0.8 | 389 s | 1.1 |
+| response: three corners, nominal and five mismatch samples each | 18 | 221 to 255 s | 4,361 s | 12.8 | 6,009 s | 17.7 |
+| response at tt on the planted C6 fault | 1 | 239 s | 239 s | 0.7 | 337 s | 1.0 |
+| thd (tt; reltol 1e-4 in both) | 1 | 471 s | 471 s | 1.4 | 480 s | 1.4 |
+| slow_ramp (tt, ff_hot) | 2 | 187 to 196 s | 383 s | 1.1 | 574 s | 1.7 |
+| untrimmed (three corners) | 3 | 94 to 97 s | 285 s | 0.8 | 389 s | 1.1 |
 | the rest: build, tests, startup, noise, logic, signoff/amp.toml with its fault, signoff's own work | | | 88 s | 0.3 | 88 s | 0.3 |
-| Total | | | 5,931 s | 17.5 | 7,877 s | 23.2 |
+| Total | | | 5,827 s | 17.1 | 7,877 s | 23.2 |
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
@@ -188,7 +189,7 @@ Release 3 will add, by estimate: the model bench at three corners (block runs of
 network, the model in Icarus, and one transistor run at the found code, about as long as an untrimmed run: 1.3 to
 2.2 R), its planted fault (the same again if its row runs at three corners, 0.5 to 0.8 R if it is aimed at one
 corner), the flow (OpenROAD on a block of about a hundred cells, 0.4 to 0.7 R) and the logic bench (under 0.1 R):
-2 to 5 R, which would take the whole brief to about 20 to 23 R against 16. The CPU total stands in signoff/pending
+2 to 5 R, which would take the whole brief to about 19 to 22 R against 16. The CPU total stands in signoff/pending
 (ci_cpu) until it holds the budget. Earlier runs, in CPU-seconds of their own day, are in doc/design-notes.md, CI
 cost in R.
 
@@ -209,8 +210,9 @@ cost in R.
 
 ## Status
 
-Release 2, part 3: the whole-filter runs at reltol 4e-4 cost about a third less CPU with the same codes (one sample
-one code off) and fc within 0.05 % at the same code; the benches check that each analysis ran (review cases R24 and
+Release 2, part 3: the whole-filter runs at reltol 4e-4 cost about a quarter less CPU in CI (17.1 R against 23.2 R
+the same day, over the 13 R asked: signoff/pending, ci_cpu) with the same codes (one sample one code off) and fc
+within 0.05 % at the same code; the benches check that each analysis ran (review cases R24 and
 R27), reach the kit's cells through signoff (R25), and set the signal's and the reference's CM apart (R21,
 `make cm-apart`). Release 2, part 2 drew the amplifier with its trim DAC in Magic, clean in the kit's DRC and in
 LVS; every whole-filter run simulates it extracted, at the three corners with five mismatch samples each; two

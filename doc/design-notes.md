@@ -696,14 +696,18 @@ each other, CPU from `rusage` and `time`):
   32 s) and ended SIGNOFF OPEN for both configurations, the C6 fault caught. Against the 18 runs at 1e-4: every code
   the same but ff_hot sample 3's (36 at 1e-4, 35 at 4e-4; fc 0.98947 against 0.98597 MHz, one code down), fc at the
   same code within -0.051 % to +0.040 %, passband within 0.009 dB, attenuation within 0.011 dB, rejection within
-  -0.74 to +1.14 dB; THD -79.439 dB as before (its deck at 1e-4). Each response run took 223 to 272 s.
+  -0.74 to +1.14 dB; THD -79.439 dB as before (its deck at 1e-4). Against the same day's CI run of commit da0ba17:
+  untrimmed -0.132 %, +1.570 % and -2.022 % against -0.096 %, +1.538 % and -1.996 %; the slow-supply runs 0.99583 and
+  0.98867 MHz against 0.99615 and 0.98888 MHz. Each response run took 223 to 272 s.
 - R, the tt response run of commit da0ba17 on a clean clone, took 339.8 CPU-s (user 337.9 s, system 2.0 s; 5 min 40 s
   wall) alone after the CI run, and 335 s inside a clean-clone CI run of commit da0ba17 the same day (eight runs side
   by side). Early in the day it took 395.8 s, with two to five other ngspice runs beside it; the later figure
   matches the same run inside that day's CI run, so 339.8 s is the unit here. That CI run of da0ba17 took 25 min 39 s and 7,877 CPU-s (user 7,838 s, system
   39 s), 23.2 R; the run of bb45300 took 17.5 R: 25 % less, against the 41 % that 13 R asks. Its response runs took
   223 to 272 s against 318 to 348 s (26 % less under CI's load, where the side-by-side trials above gave a third).
-- Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5. In each, the search (0.7 to 3.75 us
+- The clean-clone CI run of commit 0b862fc (the same circuits and settings, with the test of the planted patches)
+  took 20 min 44 s and 5,827 CPU-s (user 5,794 s, system 33 s), 17.1 R, with the figures of bb45300's run.
+- Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
   the 1 ns maximum step between them. The search is the product's (122 cycles), every sample must calibrate, and the points sit at the edges
