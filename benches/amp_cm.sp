@@ -51,7 +51,8 @@ Rt4 T4S TRIM4 1k
 Rt5 T5S TRIM5 1k
 
 .control
-* every analysis must make a new plot: a failed one leaves the last plot current, whose gain would read as no change
+* every analysis must make a new plot that holds the output: a failed ac leaves the last plot current, whose gain
+* would read as no change, and a failed op makes an empty plot
 let worst = 0
 set failed = 0
 foreach code 0 32 63
@@ -66,7 +67,10 @@ foreach code 0 32 63
     set before = $curplot
     ac lin 1 1k 1k
     strcmp stale $curplot $before
-    if $stale = 0
+    let probe_n = length(v(outp))
+    set probe = "n$&probe_n"
+    strcmp nodata $probe "n"
+    if $stale = 0 or $nodata = 0
       let count = $failed + 1
       set failed = $&count
       echo "amp_cm: the ac analysis at code $code, CM $cm did not run"

@@ -58,7 +58,8 @@ Rt4 T4S TRIM4 1k
 Rt5 T5S TRIM5 1k
 
 .control
-* every analysis must make a new plot: a failed one leaves the last plot current, and its figures would be stale
+* every analysis must make a new plot that holds the output: a failed ac leaves the last plot current, and its
+* figures would be stale; a failed op or tran makes an empty plot
 set failed = 0
 
 * gain at every trim code; range against k = 32/33, steps against the gain
@@ -72,7 +73,10 @@ while c < 64
   set before = $curplot
   ac lin 1 1k 1k
   strcmp stale $curplot $before
-  if $stale = 0
+  let probe_n = length(v(outp))
+  set probe = "n$&probe_n"
+  strcmp nodata $probe "n"
+  if $stale = 0 or $nodata = 0
     let count = $failed + 1
     set failed = $&count
     echo "amp_gain: the ac analysis at code $&c did not run"
@@ -106,7 +110,10 @@ alter vdn acphase = 180
 set before = $curplot
 ac lin 1 1k 1k
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the CM-gain ac analysis did not run"
@@ -118,7 +125,10 @@ alter vdn acphase = 0
 set before = $curplot
 op
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the operating point did not run"
@@ -138,7 +148,10 @@ echo "offset_out_mv = $&offset_out"
 set before = $curplot
 ac lin 1 1meg 1meg
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the DM input ac analysis did not run"
@@ -150,7 +163,10 @@ alter vdn acphase = 180
 set before = $curplot
 ac lin 1 1meg 1meg
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the CM input ac analysis did not run"
@@ -169,7 +185,10 @@ alter iinjn acphase = 180
 set before = $curplot
 ac lin 1 1k 1k
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the output-resistance ac analysis did not run"
@@ -187,7 +206,10 @@ alter @vdn[sin] = [ 0 0.1 100k ]
 set before = $curplot
 tran 10n 20u 0 10n
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the HD3 transient did not run"
@@ -223,7 +245,10 @@ alter @vstn[pwl] = [ 0 -0.05 20n -0.05 20.1n 0.05 ]
 set before = $curplot
 tran 10p 60n 0 20p
 strcmp stale $curplot $before
-if $stale = 0
+let probe_n = length(v(outp))
+set probe = "n$&probe_n"
+strcmp nodata $probe "n"
+if $stale = 0 or $nodata = 0
   let count = $failed + 1
   set failed = $&count
   echo "amp_gain: the settling transient did not run"

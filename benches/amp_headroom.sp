@@ -46,6 +46,9 @@ set pinfo = ( xamp.xm2pa xamp.xm2na )
 let worst_center = 1
 let worst_ends = 1
 let nfail = 0
+* a failed operating point makes an empty plot or leaves the last one current, whose margins would pass: each one
+* is counted
+set failed = 0
 * the input CM window of the README's port table, 0.75 V +-0.03 V: each current source keeps 0.1 V at its centre
 * and 0.05 V at its ends (review finding R14); the least margins are the figures
 foreach shift -0.03 0 0.03
@@ -90,7 +93,17 @@ foreach shift -0.03 0 0.03
       end
       alter vinp dc = vp
       alter vinn dc = vn
+      set before = $curplot
       op
+      strcmp stale $curplot $before
+      let probe_n = length(v(outp))
+      set probe = "n$&probe_n"
+      strcmp nodata $probe "n"
+      if $stale = 0 or $nodata = 0
+        let count = $failed + 1
+        set failed = $&count
+        echo "amp_headroom: the operating point at CM $&cm, code $code, case $cname did not run"
+      end
       echo "cm $&cm code $code case $cname"
       print v(outp) v(outn) v(x1.xamp.tailp) v(x1.xamp.tailn) v(x1.xamp.shiftp) v(x1.xamp.shiftn)
       foreach d $nsrc
@@ -132,8 +145,13 @@ foreach shift -0.03 0 0.03
     end
   end
 end
-echo "margin_center = $&worst_center"
-echo "margin_ends = $&worst_ends"
-echo "failures = $&nfail"
+echo "failed_analyses = $failed"
+if $failed = 0
+  echo "margin_center = $&worst_center"
+  echo "margin_ends = $&worst_ends"
+  echo "failures = $&nfail"
+else
+  echo "amp_headroom: no margins, an operating point did not run"
+end
 .endc
 .end

@@ -66,7 +66,7 @@ Xlatch VDDL 0 OUTP OUTN KCALP KCALN P1 P1B P2 P2B CAL STROBE CMP sieve_latch
 .ic v(xlatch.q)=0 v(xlatch.topp)=1.0 v(xlatch.topn)=1.0
 
 .control
-* a transient that stops early leaves its last plot or a short one, and its reading would steer the search:
+* a transient that stops early leaves its last plot, an empty one or a short one, and its reading would steer the search:
 * each one is counted in failed_steps, and a threshold at the bracket's edge is flagged
 set failed_steps = 0
 save v(cmp) v(strobe) v(phi1) v(vdd) v(kcalp) v(kcaln) v(vcalp) v(vcaln) v(xlatch.s1) v(search_dcm) i(vddl)
@@ -114,8 +114,15 @@ foreach pol 1 0
     set before = $curplot
     tran 50p 197n uic
     strcmp stale $curplot $before
-    let tend = time[length(time) - 1]
-    if $stale = 0 or tend lt 196.9n
+    let probe_n = length(v(cmp))
+    set probe = "n$&probe_n"
+    strcmp nodata $probe "n"
+    set tend = 0
+    if $nodata ne 0
+      let tend_v = time[length(time) - 1]
+      set tend = "$&tend_v"
+    end
+    if $stale = 0 or $nodata = 0 or $tend lt 196.9n
       let count = $failed_steps + 1
       set failed_steps = $&count
       echo "search transient pol=$pol mid=$mid did not reach 196.9ns"
@@ -166,8 +173,15 @@ foreach dcm 0.05 0.1 0
   set before = $curplot
   tran 50p 305n uic
   strcmp stale $curplot $before
-  let tend = time[length(time) - 1]
-  if $stale = 0 or tend lt 304.9n
+  let probe_n = length(v(cmp))
+  set probe = "n$&probe_n"
+  strcmp nodata $probe "n"
+  set tend = 0
+  if $nodata ne 0
+    let tend_v = time[length(time) - 1]
+    set tend = "$&tend_v"
+  end
+  if $stale = 0 or $nodata = 0 or $tend lt 304.9n
     let count = $failed_steps + 1
     set failed_steps = $&count
     echo "decision transient dcm=$dcm did not reach 304.9ns"
@@ -227,8 +241,15 @@ foreach code 0 63
   set before = $curplot
   tran 50p 305n uic
   strcmp stale $curplot $before
-  let tend = time[length(time) - 1]
-  if $stale = 0 or tend lt 304.9n
+  let probe_n = length(v(cmp))
+  set probe = "n$&probe_n"
+  strcmp nodata $probe "n"
+  set tend = 0
+  if $nodata ne 0
+    let tend_v = time[length(time) - 1]
+    set tend = "$&tend_v"
+  end
+  if $stale = 0 or $nodata = 0 or $tend lt 304.9n
     let count = $failed_steps + 1
     set failed_steps = $&count
     echo "decision transient code=$code did not reach 304.9ns"

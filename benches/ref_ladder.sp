@@ -26,7 +26,8 @@ Ckn KCALN 0 120f
 X1 VDD 0 VREFP VREFN POL VCALP VCALN KCALP KCALN sieve_ref
 
 .control
-* every analysis must make a new plot: a failed one leaves the last plot current, whose levels would pass
+* every analysis must make a new plot that holds the levels: a failed ac leaves the last plot current, whose levels
+* would pass, and a failed op makes an empty plot
 set failed = 0
 set k_worst = 0.969697
 set k_err = 0
@@ -42,7 +43,10 @@ foreach cmv 0.72 0.75 0.78
     set before = $curplot
     op
     strcmp stale $curplot $before
-    if $stale = 0
+    let probe_n = length(v(vcalp))
+    set probe = "n$&probe_n"
+    strcmp nodata $probe "n"
+    if $stale = 0 or $nodata = 0
       let count = $failed + 1
       set failed = $&count
       echo "ref_ladder: the operating point at CM $cmv, POL $polv did not run"
@@ -70,7 +74,10 @@ foreach cmv 0.72 0.75 0.78
     set before = $curplot
     ac lin 1 1k 1k
     strcmp stale $curplot $before
-    if $stale = 0
+    let probe_n = length(v(vcalp))
+    set probe = "n$&probe_n"
+    strcmp nodata $probe "n"
+    if $stale = 0 or $nodata = 0
       let count = $failed + 1
       set failed = $&count
       echo "ref_ladder: the ac analysis (VCALP) at CM $cmv, POL $polv did not run"
@@ -82,7 +89,10 @@ foreach cmv 0.72 0.75 0.78
     set before = $curplot
     ac lin 1 1k 1k
     strcmp stale $curplot $before
-    if $stale = 0
+    let probe_n = length(v(vcalp))
+    set probe = "n$&probe_n"
+    strcmp nodata $probe "n"
+    if $stale = 0 or $nodata = 0
       let count = $failed + 1
       set failed = $&count
       echo "ref_ladder: the ac analysis (VCALN) at CM $cmv, POL $polv did not run"

@@ -224,11 +224,13 @@ bench at one corner on the tree of the commit that made the change.
      - medium
      - amp_cm and amp_gain read v(outp) after ``ac`` without checking that it ran: a failed operating point leaves
        the last plot, and the row can read a 0 % change
-     - Each analysis of amp_cm, amp_gain, ref_ladder and latch_decide is checked for a new plot (and a transient for its end
-       time); the benches print failed_analyses (failed_steps) and no figure when one failed
+     - Each analysis of amp_cm, amp_gain, ref_ladder, amp_headroom and latch_decide is checked for a new plot
+       that holds data (and a transient for its end time); the benches print failed_analyses (failed_steps) and no figure when one failed
      - tests/cases/bench_op_fails.patch on a copy: amp_cm printed failed_analyses = 9 and no figure, and the row
        read "not measured" (doc/design-notes.md, Bench mechanics)
-     - Closed: ref_ladder at tt printed failed_analyses = 0 and its figures (k 0.9697)
+     - Closed: ref_ladder at tt printed failed_analyses = 0 and its figures (k 0.9697); a failed op makes an
+       empty plot, found with a patched amp_headroom (failed_analyses = 24 and no margins once the plot's data is
+       checked too)
    * - R25
      - low
      - The benches named the kit's standard cells by a machine path; the README and merge_parallel.py say the

@@ -231,12 +231,21 @@ and fix.** See Simulation time: xtrtol 1.
   from before this change was at 1.2 V, and the runs behind the tables were repeated (see each table's run).
 
 - A failed analysis leaves ngspice's last plot current (review case R24): with the operating point failing, amp_cm
-  read the previous plot's gains and could print a 0 % change. amp_cm, amp_gain and ref_ladder now compare `$curplot` before
-  and after each `ac`, `op` and `tran` (and a transient's last time point with its stop time), print
+  read the previous plot's gains and could print a 0 % change. amp_cm, amp_gain, ref_ladder and amp_headroom now compare `$curplot`
+  before and after each `ac`, `op` and `tran` (and a transient's last time point with its stop time), print
   `failed_analyses`, and print their figure only when none failed. tests/cases/bench_op_fails.patch (a deliberate
   test bug: two sources in parallel at 0.5 and 0.6 V) makes every analysis fail: the patched copy printed
   failed_analyses = 9 and no gain_cm_change_pct, and the row read "not measured" (`signoff sim signoff/amp.toml
   amp_cm --corner tt` on a patched copy of this tree).
+- A failed `op` does not leave the last plot: it makes a new, empty one, so a check of `$curplot` alone passed it.
+  Found with a copy of amp_headroom whose sources conflict (the same two sources): the bench printed negative
+  margins and failed_analyses = 0. Each check in amp_cm, amp_gain, ref_ladder, amp_headroom and latch_decide now also
+  reads the length of an output vector into a string (`set probe = "n$&probe_n"`, which stays "n" when the vector
+  is missing) and counts the analysis as failed when it is empty; a transient's end time is read only when its plot
+  holds data. The patched amp_headroom then printed failed_analyses = 24 and no margins, amp_cm 9 and no figure,
+  and a patched amp_gain 71 (its figures beside it are not to be read, and trim_range.py refuses the sample); the
+  unpatched benches printed their figures of before (ref_ladder at tt, amp_headroom at ss_cold, amp_cm at the three
+  corners, all on this tree).
 - latch_decide's threshold search read `meas ... at=197n` after each `tran ... uic` without checking that the run
   got there (review case R27): a step that stopped left the last decision and the bisection went on. Each search
   and decision transient now checks for a new plot and its last time point (196.9 ns, 304.9 ns); the bench prints
