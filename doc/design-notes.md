@@ -716,6 +716,8 @@ each other, CPU from `rusage` and `time`):
   223 to 272 s against 318 to 348 s (26 % less under CI's load, where the side-by-side trials above gave a third).
 - The clean-clone CI run of commit 0b862fc (the same circuits and settings, with the test of the planted patches)
   took 20 min 44 s and 5,827 CPU-s (user 5,794 s, system 33 s), 17.1 R, with the figures of bb45300's run.
+- The clean-clone CI run of commit ff985cc (the benches' checks of R24 and R27 made to see an empty plot) took 21 min
+  15 s and 5,951 CPU-s (user 5,917 s, system 34 s), 17.5 R, with the figures of bb45300's run.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
