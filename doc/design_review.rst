@@ -225,7 +225,9 @@ bench at one corner on the tree of the commit that made the change.
      - amp_cm and amp_gain read v(outp) after ``ac`` without checking that it ran: a failed operating point leaves
        the last plot, and the row can read a 0 % change
      - Each analysis of amp_cm, amp_gain, ref_ladder, amp_headroom and latch_decide is checked for a new plot
-       that holds data (and a transient for its end time); the benches print failed_analyses (failed_steps) and no figure when one failed
+       that holds data (and a transient for its end time); each bench prints failed_analyses (latch_decide
+       failed_steps); amp_cm, ref_ladder and amp_headroom then print no figure, and amp_gain and latch_decide,
+       which have no row, print theirs beside the count, which measure/trim_range.py reads and refuses
      - tests/cases/bench_op_fails.patch on a copy: amp_cm printed failed_analyses = 9 and no figure, and the row
        read "not measured" (doc/design-notes.md, Bench mechanics)
      - Closed: ref_ladder at tt printed failed_analyses = 0 and its figures (k 0.9697); a failed op makes an

@@ -231,9 +231,11 @@ and fix.** See Simulation time: xtrtol 1.
   from before this change was at 1.2 V, and the runs behind the tables were repeated (see each table's run).
 
 - A failed analysis leaves ngspice's last plot current (review case R24): with the operating point failing, amp_cm
-  read the previous plot's gains and could print a 0 % change. amp_cm, amp_gain, ref_ladder and amp_headroom now compare `$curplot`
-  before and after each `ac`, `op` and `tran` (and a transient's last time point with its stop time), print
-  `failed_analyses`, and print their figure only when none failed. tests/cases/bench_op_fails.patch (a deliberate
+  read the previous plot's gains and could print a 0 % change. amp_cm, amp_gain, ref_ladder and amp_headroom now
+  compare `$curplot` before and after each `ac`, `op` and `tran` (and a transient's last time point with its stop
+  time) and print `failed_analyses`. amp_cm (the only one with a row), ref_ladder and amp_headroom print their
+  figures only when none failed; amp_gain, which has no row, prints its figures beside the count, and
+  measure/trim_range.py refuses a sample whose count is not zero. tests/cases/bench_op_fails.patch (a deliberate
   test bug: two sources in parallel at 0.5 and 0.6 V) makes every analysis fail: the patched copy printed
   failed_analyses = 9 and no gain_cm_change_pct, and the row read "not measured" (`signoff sim signoff/amp.toml
   amp_cm --corner tt` on a patched copy of this tree).
