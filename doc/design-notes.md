@@ -726,6 +726,17 @@ each other, CPU from `rusage` and `time`):
   the 1 ns maximum step between them. The search is the product's (122 cycles), every sample must calibrate, and the points sit at the edges
   where the switches and the latch move, so what is left is in the step control of the search, where reltol 1e-3
   and trtol 5 or 7 stopped runs.
+- Where one run's CPU goes (ngspice's `rusage all` on the deck of the tt response run of commit ff985cc's CI run,
+  alone, 2026-12-25): 240 s of analysis, of which 211 s load the devices, 15 s factor and 4 s solve the matrix (1,659
+  equations). The load is 402 kit devices through OSDI (PSP 103 transistors and the rppd resistors: 91 in the latch,
+  82 in the reference ladder with its 66 unit resistors, 65 in the amplifier with its bias, 50 in the clock
+  generator, 28 in the switches, 86 in the standard cells: the logic's input and output buffers and one inverter), about 1.4 ms an iteration, with 155,579
+  iterations over 40,367 time points (35,318 accepted). Looser convergence tolerances do not reach it: on copies of
+  that deck side by side, abstol 1e-10, 1e-9 and 1e-8 A took 150,980, 149,201 and 149,063 iterations (3 % to 4 %
+  fewer) and 237 to 239 s of analysis, vntol 1e-5 V 153,459 and 247 s, and bypass=1 gave the same iterations, all
+  with the same time points. About 3.9 iterations a time point is what the
+  Newton steps take at the clock edges, so the cost is the number of time points times the devices; neither can fall
+  without a change to the clock edges of the port table (0.1 ns, Architecture, Ports) or to a block.
 
 Not done, with the reason:
 - The supply tone in the wait after DONE, ending before the pulse. On the record of the tt run (reltol 1e-4) the
