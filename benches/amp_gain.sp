@@ -92,6 +92,8 @@ let range_low = 100 * (g0 * 33 / 32 - 1)
 let range_high = 100 * (g63 * 33 / 32 - 1)
 let lsb_max = maximum(steps)
 let lsb_min = minimum(steps)
+let rising = steps gt 0
+let not_rising = floor(length(steps) * (1 - mean(rising)) + 0.5)
 echo "gain_code0 = $&g0"
 echo "gain_code32 = $&g32"
 echo "gain_code63 = $&g63"
@@ -99,6 +101,7 @@ echo "range_low_pct = $&range_low"
 echo "range_high_pct = $&range_high"
 echo "lsb_max_pct = $&lsb_max"
 echo "lsb_min_pct = $&lsb_min"
+echo "steps_not_rising = $&not_rising"
 
 * CM gain and supply current at code 32
 foreach bit 0 1 2 3 4
@@ -143,6 +146,34 @@ echo "idd_bias = $&ib"
 echo "idd_amp_trim = $&ia"
 echo "out_cm = $&ocm"
 echo "offset_out_mv = $&offset_out"
+
+* output offset with the inputs at +Vcal and at -Vcal (the reference's +-100 mV a side), as each pass of the
+* search holds them: the even part is the offset that a pass sees beside the latch's
+setplot const
+let out_vcal = vector(2)
+foreach side 1 2
+  let vside = 0.1 * (3 - 2 * $side)
+  alter @vstp[pwl] = [ 0 $&vside 1n $&vside ]
+  alter @vstn[pwl] = [ 0 $&vside 1n $&vside ]
+  set before = $curplot
+  op
+  strcmp stale $curplot $before
+  let probe_n = length(v(outp))
+  set probe = "n$&probe_n"
+  strcmp nodata $probe "n"
+  if $stale = 0 or $nodata = 0
+    let count = $failed + 1
+    set failed = $&count
+    echo "amp_gain: the operating point at $&vside V a side did not run"
+  end
+  let out_vcal[$side - 1] = v(outp) - v(outn)
+end
+alter @vstp[pwl] = [ 0 0 1n 0 ]
+alter @vstn[pwl] = [ 0 0 1n 0 ]
+let offset_vcal = 1000 * (out_vcal[0] + out_vcal[1]) / 2
+let chord_vcal = (out_vcal[0] - out_vcal[1]) / 0.4
+echo "offset_vcal_mv = $&offset_vcal"
+echo "chord_gain_vcal = $&chord_vcal"
 
 * input capacitance at 1 MHz, code 32
 set before = $curplot
@@ -197,6 +228,46 @@ let rout = real(v(outp) - v(outn))
 echo "rout_per_side = $&rout"
 alter iinjp ac = 0
 alter iinjn ac = 0
+alter vdp ac = 0.5
+alter vdn ac = 0.5
+
+* differential output per volt of supply at 2 MHz (the response bench's tone), at codes 27, 32 and 37: with both
+* halves alike it is nil, so what is left is the layout's asymmetry
+alter vdp ac = 0
+alter vdn ac = 0
+alter vsupply ac = 1
+setplot const
+let supply_db = vector(3)
+let index = 0
+foreach code 27 32 37
+  foreach bit 0 1 2 3 4 5
+    let vbit = level_vdd * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vt{$bit} dc = $&vbit
+  end
+  set before = $curplot
+  ac lin 1 2meg 2meg
+  strcmp stale $curplot $before
+  let probe_n = length(v(outp))
+  set probe = "n$&probe_n"
+  strcmp nodata $probe "n"
+  if $stale = 0 or $nodata = 0
+    let count = $failed + 1
+    set failed = $&count
+    echo "amp_gain: the supply ac analysis at code $code did not run"
+  end
+  let supply_db[index] = db(v(outp) - v(outn))
+  let sdb = supply_db[index]
+  echo "supply_db_code$code = $&sdb"
+  let index = index + 1
+end
+let supply_spread = maximum(supply_db) - minimum(supply_db)
+echo "supply_spread_db = $&supply_spread"
+foreach bit 0 1 2 3 4
+  alter vt{$bit} dc = 0
+end
+let vhigh = level_vdd
+alter vt5 dc = $&vhigh
+alter vsupply ac = 0
 alter vdp ac = 0.5
 alter vdn ac = 0.5
 

@@ -5,8 +5,9 @@ at each corner, one sign-off output folder per bench (FOLDER/amp_gain, FOLDER/la
 sample (.../CORNER_sample_N/run.log) holding that sample's figures as `name = value` lines.
 
 In calibration the latch compares G*Vcal plus the amplifier's output offset with k*Vcal plus the latch's own
-offset, so each pass lands at k(1 -+ (offset_out_mv + offset_mv) / kcal_mv); the two POL passes average the offsets
-out, but each pass must stay inside the range. At a corner, code 0 must reach below the target and code 63 above it
+offset, so each pass lands at k(1 -+ (offset_vcal_mv + offset_mv) / kcal_mv), where offset_vcal_mv is the even part
+of the amplifier's output at +Vcal and -Vcal (amp_gain); the two POL passes average the offsets out, but each pass
+must stay inside the range. At a corner, code 0 must reach below the target and code 63 above it
 by
     4 sigma of the gain's mismatch (range_low_pct, range_high_pct over the samples)
   + the offsets' share: the amplifier's and the latch's mean offsets, each taken as a magnitude, plus 4 sigma of
@@ -25,7 +26,8 @@ from pathlib import Path
 
 SIGMAS = 4.0
 SPARE_PCT = 2.0
-GAIN_KEYS = ("range_low_pct", "range_high_pct", "gain_code32", "lsb_max_pct", "offset_out_mv", "failed_analyses")
+GAIN_KEYS = ("range_low_pct", "range_high_pct", "gain_code32", "lsb_max_pct", "offset_out_mv", "offset_vcal_mv",
+             "failed_analyses")
 LATCH_KEYS = ("offset_mv", "kcal_mv", "failed_steps", "wrong_decisions", "threshold_at_edge")
 FLAGS = ("failed_analyses", "failed_steps", "wrong_decisions", "threshold_at_edge")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -77,7 +79,8 @@ def spread(rows, key):
 def corner_margins(gain_rows, latch_rows):
     low_mean, low_sigma, low_min, low_max = spread(gain_rows, "range_low_pct")
     high_mean, high_sigma, high_min, high_max = spread(gain_rows, "range_high_pct")
-    amp_mean, amp_sigma, _, _ = spread(gain_rows, "offset_out_mv")
+    amp_mean, amp_sigma, _, _ = spread(gain_rows, "offset_vcal_mv")
+    zero_mean, zero_sigma, _, _ = spread(gain_rows, "offset_out_mv")
     latch_mean, latch_sigma, _, _ = spread(latch_rows, "offset_mv")
     kcal = statistics.fmean(row["kcal_mv"] for row in latch_rows)
     if kcal <= 0:
@@ -91,7 +94,8 @@ def corner_margins(gain_rows, latch_rows):
         "gain_code32": spread(gain_rows, "gain_code32"),
         "lsb_max_pct": spread(gain_rows, "lsb_max_pct"),
         "offset_mv": (latch_mean, latch_sigma),
-        "offset_out_mv": (amp_mean, amp_sigma),
+        "offset_vcal_mv": (amp_mean, amp_sigma),
+        "offset_out_mv": (zero_mean, zero_sigma),
         "kcal_mv": kcal,
         "latch_sigma_pct": 100.0 * latch_sigma / kcal,
         "amp_sigma_pct": 100.0 * amp_sigma / kcal,
@@ -133,7 +137,10 @@ def main(argv=None):
               f"{r['range_high_pct'][2]:+.3f} .. {r['range_high_pct'][3]:+.3f})")
         print(f"{corner}: G(32) {r['gain_code32'][0]:.5f} (sigma {r['gain_code32'][1]:.5f}), "
               f"largest LSB {r['lsb_max_pct'][3]:.3f} %")
-        print(f"{corner}: amplifier output offset {r['offset_out_mv'][0]:+.3f} mV (sigma {r['offset_out_mv'][1]:.3f}), "
+        print(f"{corner}: amplifier output offset at zero input {r['offset_out_mv'][0]:+.3f} mV "
+              f"(sigma {r['offset_out_mv'][1]:.3f}), at +-Vcal {r['offset_vcal_mv'][0]:+.3f} mV "
+              f"(sigma {r['offset_vcal_mv'][1]:.3f})")
+        print(f"{corner}: "
               f"latch offset {r['offset_mv'][0]:+.3f} mV (sigma {r['offset_mv'][1]:.3f}) against kcal "
               f"{r['kcal_mv']:.1f} mV: mean {r['offset_mean_pct']:.3f} %, sigma {r['offset_sigma_pct']:.3f} %")
         print(f"{corner}: margin_low_pct = {r['margin_low_pct']:.3f}  margin_high_pct = {r['margin_high_pct']:.3f}")

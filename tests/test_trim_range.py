@@ -7,13 +7,16 @@ import pytest
 from measure import trim_range
 
 
-def write_corner(folder, corner, lows, highs, offsets, kcal=200.0, amp_offsets=None):
+def write_corner(folder, corner, lows, highs, offsets, kcal=200.0, amp_offsets=None, zero_offsets=None):
     amp_offsets = amp_offsets if amp_offsets is not None else [0.0] * len(lows)
-    for index, (low, high, amp_offset) in enumerate(zip(lows, highs, amp_offsets), start=1):
+    zero_offsets = zero_offsets if zero_offsets is not None else [0.0] * len(lows)
+    for index, (low, high, amp_offset, zero_offset) in enumerate(zip(lows, highs, amp_offsets, zero_offsets),
+                                                                 start=1):
         log = folder / "amp_gain" / "spec" / "amp_gain" / f"{corner}_sample_{index}" / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text(f"gain_code0 = 0.9\nrange_low_pct = {low}\nrange_high_pct = {high}\n"
-                       f"gain_code32 = 0.97\nlsb_max_pct = 0.5\noffset_out_mv = {amp_offset}\nfailed_analyses = 0\n")
+                       f"gain_code32 = 0.97\nlsb_max_pct = 0.5\noffset_out_mv = {zero_offset}\n"
+                       f"offset_vcal_mv = {amp_offset}\nfailed_analyses = 0\n")
     for index, offset in enumerate(offsets, start=1):
         log = folder / "latch_decide" / "spec" / "latch_decide" / f"{corner}_sample_{index}" / "run.log"
         log.parent.mkdir(parents=True)
@@ -127,4 +130,24 @@ def test_a_flagged_sample_is_refused(tmp_path, bench, flag):
     log.write_text(log.read_text().replace(f"{flag} = 0", f"{flag} = 1"))
     with pytest.raises(trim_range.RangeError, match=flag):
         trim_range.evaluate(tmp_path, ["ss_cold"])
+    assert trim_range.main([str(tmp_path), "--corners", "ss_cold"]) == 2
+
+
+def test_the_offset_at_vcal_decides(tmp_path):
+    # the pass sees the amplifier's offset at +-Vcal; the zero-input figure is printed, not taken
+    write_corner(tmp_path, "ss_cold", [-9, -9.5, -10], [9, 9.5, 10], [-1, 0, 1], amp_offsets=[0, 0, 0],
+                 zero_offsets=[9.8, 9.7, 9.6])
+    r = trim_range.evaluate(tmp_path, ["ss_cold"])[0]["ss_cold"]
+    assert r["offset_out_mv"][0] == pytest.approx(9.7)
+    assert r["margin_low_pct"] == pytest.approx(3.5)
+    other = tmp_path / "at_vcal"
+    write_corner(other, "ss_cold", [-9, -9.5, -10], [9, 9.5, 10], [-1, 0, 1], amp_offsets=[9.8, 9.7, 9.6],
+                 zero_offsets=[0, 0, 0])
+    assert trim_range.main([str(other), "--corners", "ss_cold"]) == 1
+
+
+def test_missing_offset_at_vcal_fails(tmp_path):
+    write_corner(tmp_path, "ss_cold", [-11, -10, -9], [11.5, 12, 12.5], [-2, 0, 2])
+    log = tmp_path / "amp_gain" / "spec" / "amp_gain" / "ss_cold_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("offset_vcal_mv", "offset_vcal"))
     assert trim_range.main([str(tmp_path), "--corners", "ss_cold"]) == 2
