@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch crossings cm-apart \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -28,7 +28,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/sieve_amp_trim.gds
 
-build/layout/sieve_amp_trim.gds: layout/sieve_amp_trim.tcl layout/extblock.py
+# the trim array's map is generated and committed (layout/trim_map.tcl); rerun after a change to layout/trim_map.py
+trim-map:
+	python3 layout/trim_map.py layout/trim_map.tcl
+
+build/layout/sieve_amp_trim.gds: layout/sieve_amp_trim.tcl layout/trim_map.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd layout && LAYOUT_OUT=../build/layout magic -dnull -noconsole -rcfile $(MAGICRC) sieve_amp_trim.tcl \
 		< /dev/null > ../build/layout/sieve_amp_trim.log 2>&1
@@ -101,6 +105,23 @@ amp-mismatch: build
 	signoff sim $(CONFIG) amp_gain --corner ss_cold,ff_hot --samples 30 --out $(AMP_MISMATCH)/amp_gain
 	signoff sim $(CONFIG) latch_decide --corner ss_cold,ff_hot --samples 10 --out $(AMP_MISMATCH)/latch_decide
 	python3 measure/trim_range.py $(AMP_MISMATCH)
+
+# review case R26: the planted test bug tests/cases/amp_input_offset_10mv.patch (10 mV in series with one amplifier
+# input) in a copy of the benches; amp_gain with the samples of amp-mismatch, whose latch_decide runs it reuses, and
+# trim_range.py must find the range short (exit 1); outside CI
+OFFSET_CHECK := build/offset-check
+amp-offset-check: build
+	@test -d $(AMP_MISMATCH)/latch_decide || { echo "run make amp-mismatch first"; exit 1; }
+	rm -rf $(OFFSET_CHECK) && mkdir -p $(OFFSET_CHECK)/copy/build $(OFFSET_CHECK)/result
+	cp -r benches spice signoff measure tests $(OFFSET_CHECK)/copy/
+	cp -r build/xschem build/extracted build/layout build/rtl $(OFFSET_CHECK)/copy/build/
+	cd $(OFFSET_CHECK)/copy && patch -p1 -i tests/cases/amp_input_offset_10mv.patch
+	cd $(OFFSET_CHECK)/copy && signoff sim signoff/sieve.toml amp_gain --corner ss_cold,ff_hot --samples 30 \
+	  --out ../result/amp_gain
+	ln -s ../../amp-mismatch/latch_decide $(OFFSET_CHECK)/result/latch_decide
+	python3 measure/trim_range.py $(OFFSET_CHECK)/result; status=$$?; \
+	  if [ $$status -eq 1 ]; then echo "amp-offset-check: the range is found short, as it must be"; \
+	  else echo "amp-offset-check: trim_range.py exited $$status, not 1"; exit 1; fi
 
 # each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml);
 # outside CI

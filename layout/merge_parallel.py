@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """Merges the parallel fingers of Magic's extraction of sieve_amp_trim into one device each, for simulation.
 
-Magic extracts every finger and every trim unit as its own MOS: 574 devices against the schematic's 228 instances,
+Magic extracts every finger and every trim unit as its own MOS: 580 devices against the schematic's 228 instances,
 which more than doubles the filter's simulation time. MOS lines with the same model, gate, bulk, drain-source pair
 (either way round), L and W per finger are one device here: W, NG and the junction areas and perimeters add up.
 Every other line (resistors, capacitors, the subcircuit's frame) is kept as it is, so all of Magic's capacitance
-stays. The kit's mismatch scales as 1/sqrt(m*l*w) with the total W, so a merged device draws the spread of the sum
-of its fingers. Dummies with every terminal on one net (MOS and resistors) are left out: no voltage ever lies
-across them, so they carry no current and no charge moves in them.
+stays. The kit draws a device's threshold and mobility mismatch with a spread of 1/sqrt(m*l*w) of its total W, so
+for those a merged device draws the spread of the sum of its fingers. Its dW and dL draws (4 nm and 2 nm) are per
+instance, so a merged trim bit takes one draw for all its units where separate units would average theirs: for
+bit 5, 0.07 % of current from dL in place of 0.01 %, and 0.004 % from dW in place of 0.02 %, beside about 0.2 % from
+the threshold. Dummies with every terminal on one net (MOS and resistors) are left out: no voltage ever lies across
+them, so they carry no current and no charge moves in them.
 
     python3 layout/merge_parallel.py IN.spice OUT.spice
 """

@@ -6,6 +6,7 @@
 # joins between the amplifier's rows, TAILN's turn down to RDEG and the dummy resistors' ties.
 drc off
 snap internal
+set here [pwd]
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "../build/layout"}]
 file mkdir $out
 cd $out
@@ -52,27 +53,28 @@ proc nplus {x1 y1 x2 y2} { lappend ::nplus [list $x1 $y1 $x2 $y2] }
 # ---- trim DAC unit array -------------------------------------------------------------------------------------
 # 8 rows x 22 columns of units (sg13_lv_nmos W 3.2 L 3), a ring of dummies around them. Codes: T t the fixed
 # tail units of the P and N halves (TAILP, TAILN), A..F bits 0..5 of the P half (DP0..DP5), a..f of the N half.
-# Every net's units are point-symmetric about the array's centre, so each bit's units of the two halves share
-# that centroid; bit 0 (one unit a half) and the 25th fixed unit of each half sit on the four centre cells.
-# Row 0 is the bottom row. Made by hand; the script prints each net's unit count and centroid below.
-set map {
-    FfFfFfFfFfFfFfFfFfFfFf
-    FfEeFfEeFfEeeEfFeEfFeE
-    TtDdEeTtDdTtdDtTeEdDtT
-    TtCcTtBTtTAttTbtTcCtTt
-    tTtCcTtbTtTaTtTBtTcCtT
-    TtDdEeTtDdtTdDtTeEdDtT
-    EeFfEeFfEeeEfFeEfFeEfF
-    fFfFfFfFfFfFfFfFfFfFfF
-}
+# Row 0 is the bottom row. The map (trim_map.tcl, from trim_map.py) gives each row the same number of P and N units
+# of every letter, and each bit of the two halves the same centroid and second moments; bit 0 (one unit a half) and
+# the 25th fixed unit of each half sit on the four centre cells. The script prints each net's moments below.
+source [file join $here trim_map.tcl]
 array set netof {T TAILP t TAILN A DP0 B DP1 C DP2 D DP3 E DP4 F DP5 a DN0 b DN1 c DN2 d DN3 e DN4 f DN5}
-set busorder {T t F f E e D d C c B b A a}
-set UX 4.0 ; set UY 5.0            ;# unit pitch: Activ space, and 8 drain tracks over each row
+# drain tracks over a row: the P half's nets, then the N half's in the mirror order, so that each net of one half
+# has the mirror nets of the other as neighbours. Rows 1, 3, 4 and 6 stack them the other way up: the tracks that
+# meet across a row's edge are then the same net or mirror nets (or a P pair mirrored by an N pair), and each half
+# has as many tracks next to the VBN rail as the other. Each row's tracks are centred on the units' channels.
+set stackorder {T F E D C B A a b c d e f t}
+set flipped {0 1 0 1 1 0 1 0}
+# buses right of the array (Metal1): each bit's P and N lines side by side, a VSS line between bits
+set busorder {S0 T t S1 F f S2 E e S3 D d S4 C c S5 B b S6 A a S7}
+set UX 4.0 ; set UY 5.0            ;# unit pitch: Activ space, and up to 7 drain tracks over each row
 set X0 6.0 ; set Y0 2.0
 set NC 24 ; set NR 10               ;# with the dummy ring
 set AXR [expr {$X0 + ($NC-1)*$UX + 3.68}]   ;# right edge of the last unit
 set XB [expr {$AXR + 0.82}]         ;# first drain bus (Metal1, 0.26 wide, 0.56 pitch)
 foreach ch $busorder { set busx($ch) [expr {$XB + 0.13 + 0.56*[lsearch $busorder $ch]}] }
+# every track runs the row's whole width and on past the last bus, so that each crosses the same lines
+set XT0 [expr {$X0 + $UX - 0.05}]
+set XT1 [expr {$busx(S7) + 0.6}]
 set ncount 0
 for {set i 0} {$i < $NR} {incr i} {
     set yo [expr {$Y0 + $i*$UY}]
@@ -89,9 +91,10 @@ for {set i 0} {$i < $NR} {incr i} {
         R metal2 3.07 [expr {$yo+3.47}] [expr {$X0+$UX+1.2}] [expr {$yo+3.73}]
     }
     set line [expr {($row >= 0 && $row < 8) ? [lindex $map $row] : ""}]
-    # drain tracks of this row: one per net, in bus order
+    # drain tracks of this row: one per net, in stack order
     set nets {}
-    foreach ch $busorder { if {[string first $ch $line] >= 0} { lappend nets $ch } }
+    foreach ch $stackorder { if {[string first $ch $line] >= 0} { lappend nets $ch } }
+    if {$line ne "" && [lindex $flipped $row]} { set nets [lreverse $nets] }
     array unset first
     for {set j 0} {$j < $NC} {incr j} {
         set xo [expr {$X0 + $j*$UX}]
@@ -108,7 +111,7 @@ for {set i 0} {$i < $NR} {incr i} {
             R metal1 [expr {$xo+3.2}] [expr {$yo+3.2}] [expr {$xo+3.66}] [expr {$yo+3.68}]
         } else {
             set k [lsearch $nets $ch]
-            set yc [expr {$yo - 0.20 + 0.47*$k}]
+            set yc [expr {$yo + 1.72 + 0.47*($k - ([llength $nets] - 1)/2.0)}]
             R metal1 [expr {$xo+0.02}] [expr {$yo-0.40}] [expr {$xo+0.28}] [expr {$yo+0.25}]
             V1 [expr {$xo+0.15}] $yc
             if {![info exists first($ch)]} { set first($ch) $xo }
@@ -116,23 +119,27 @@ for {set i 0} {$i < $NR} {incr i} {
     }
     foreach ch $nets {
         set k [lsearch $nets $ch]
-        set yc [expr {$yo - 0.20 + 0.47*$k}]
-        R metal2 [expr {$first($ch)-0.05}] [expr {$yc-0.13}] [expr {$busx($ch)+0.2}] [expr {$yc+0.13}]
+        set yc [expr {$yo + 1.72 + 0.47*($k - ([llength $nets] - 1)/2.0)}]
+        R metal2 $XT0 [expr {$yc-0.13}] $XT1 [expr {$yc+0.13}]
         V1 $busx($ch) $yc
         lappend bustrack($ch) $yc
     }
 
 }
-# the array's map checked: units per net, and each net's centroid from the array's centre (in unit pitches)
+# the array's map checked: units per net, each net's centroid and second moments about the array's centre (um)
 foreach ch [lsort [array names netof]] {
-    set n 0 ; set sr 0.0 ; set sc 0.0
+    set n 0 ; set sx 0.0 ; set sy 0.0 ; set sxx 0.0 ; set syy 0.0 ; set sxy 0.0
     for {set r 0} {$r < 8} {incr r} {
         set line [lindex $map $r]
         for {set c 0} {$c < 22} {incr c} {
-            if {[string index $line $c] eq $ch} { incr n ; set sr [expr {$sr + $r}] ; set sc [expr {$sc + $c}] }
+            if {[string index $line $c] ne $ch} continue
+            set px [expr {($c - 10.5)*$UX}] ; set py [expr {($r - 3.5)*$UY}]
+            incr n ; set sx [expr {$sx + $px}] ; set sy [expr {$sy + $py}]
+            set sxx [expr {$sxx + $px*$px}] ; set syy [expr {$syy + $py*$py}] ; set sxy [expr {$sxy + $px*$py}]
         }
     }
-    puts [format "LAYOUT array %-5s units %2d centroid %+.3f %+.3f" $netof($ch) $n [expr {$sr/$n - 3.5}] [expr {$sc/$n - 10.5}]]
+    puts [format "LAYOUT array %-5s units %2d centroid %+.3f %+.3f um  xx %.2f yy %.2f xy %+.2f um2" $netof($ch) $n \
+        [expr {$sx/$n}] [expr {$sy/$n}] [expr {$sxx/$n}] [expr {$syy/$n}] [expr {$sxy/$n}]]
 }
 # left buses: VSS on Metal1, VBN on Metal2
 set ytop [expr {$Y0 + ($NR-1)*$UY + 3.68}]
@@ -292,7 +299,10 @@ R metal1 78.0 $tie_y1 [expr {$swend+1.3}] $tie_y2
 foreach xt $swties { tie $xt [expr {$YP-5.7}] [expr {$xt+0.4}] $tie_y2 }
 W metal1 1.0 $tie_y1 30.0 $tie_y2
 # M2 lines over the NMOS row
-array set yt {TAILN 74.6 TAILP 75.1 VDD 75.6 SHIFTP 76.1 SHIFTN 76.7 OUTN 78.4 OUTP 78.9 INP 80.3 INN 80.9}
+# each pair of the two halves' lines side by side between VSS shields, so that every line has the same neighbours
+# as its mirror line; VDD comes to the shifters from above on Metal3, off these lines
+array set yt {SHIFTP 74.9 SHIFTN 75.7 TAILP 76.7 TAILN 77.2 OUTN 78.2 OUTP 78.7 INP 79.7 INN 80.2}
+set yshield {74.4 76.2 77.7 79.2 80.7}
 set x [expr {$XC - 9.63}]
 set m1x {}
 foreach {nm kind} {DM1L d M1PA P M1NA N M1NB N M1PB P DM1R d} {
@@ -319,28 +329,41 @@ foreach {nm kind} {DM1L d M1PA P M1NA N M1NB N M1PB P DM1R d} {
 set m1l [expr {[lindex $m1x 0] - 0.2}] ; set m1r [expr {[lindex $m1x end] + 3.9}]
 R metal2 $m1l [expr {$yt(OUTP)-0.13}] $m1r [expr {$yt(OUTP)+0.13}]
 R metal2 $m1l [expr {$yt(OUTN)-0.13}] $m1r [expr {$yt(OUTN)+0.13}]
-# level shifters, mirrored: DUM M6P DUM left, DUM M6N DUM right
-foreach {half x0} [list P [expr {$XC - 16.0}] N [expr {$XC + 16.0 - 3.92}]] {
+# level shifters, mirror images about XC: DUM M6P DUM left, DUM M6N DUM right; four fingers, sources (SHIFT) on
+# strips 0, 2 and 4 and drains (VDD) on 1 and 3, joined below the device and taken up on Metal3 to the top VDD line
+foreach {half x0} [list P [expr {$XC - 16.5}] N [expr {$XC + 16.5 - 6.02}]] {
     dummy DM6${half}a n 3.2 0.3 $x0 $YA $tie_y2
     set xm [expr {$x0 + 1.48}]
-    mos M6$half sg13_lv_nmos 3.2 0.3 1 $xm $YA
-    dummy DM6${half}b n 3.2 0.3 [expr {$xm + 1.48}] $YA $tie_y2
-    nplus $x0 [expr {$YA+0.18}] [expr {$x0+3.92}] [expr {$YA+3.38}]
-    tostrap n $xm 0.3 {0} $yt(VDD)
-    tostrap n $xm 0.3 {1} $yt(SHIFT$half)
+    mos M6$half sg13_lv_nmos 3.2 0.3 4 $xm $YA
+    dummy DM6${half}b n 3.2 0.3 [expr {$xm + 3.56}] $YA $tie_y2
+    nplus $x0 [expr {$YA+0.18}] [expr {$x0+6.02}] [expr {$YA+3.38}]
+    tostrap n $xm 0.3 {0 2 4} $yt(SHIFT$half)
+    foreach k {1 3} {
+        set xs [sx n $xm 0.3 $k]
+        R metal1 [expr {$xs-0.13}] [expr {$YA-0.62}] [expr {$xs+0.13}] [expr {$YA+0.25}]
+    }
+    set xd [sx n $xm 0.3 2]
+    R metal1 [expr {[sx n $xm 0.3 1]-0.13}] [expr {$YA-0.62}] [expr {[sx n $xm 0.3 3]+0.13}] [expr {$YA-0.3}]
+    V1 $xd [expr {$YA-0.46}]
+    R metal2 [expr {$xd-0.25}] [expr {$YA-0.61}] [expr {$xd+0.25}] [expr {$YA-0.31}]
+    V2 $xd [expr {$YA-0.46}]
+    set m6d($half) $xd
+    # gate riser over the outer finger's gate, so that the two risers are mirror images
     set in [expr {$half eq "P" ? "INP" : "INN"}]
-    set xr [expr {$xm + 0.49}]
+    set xr [expr {$half eq "P" ? $xm + 0.49 : $xm + 2.53}]
     R metal1 [expr {$xr-0.13}] [expr {$YA+3.52}] [expr {$xr+0.13}] [expr {$yt($in)+0.15}]
     V1 $xr $yt($in)
-    set m6x($half) $xm
+    set m6x($half) $xr
 }
-# the NMOS row's lines: VDD from the trunk to M6N; INP and INN across both shifters
-R metal2 $XVDD [expr {$yt(VDD)-0.13}] [expr {$m6x(N)+0.4}] [expr {$yt(VDD)+0.13}]
-foreach n {INP INN} { R metal2 [expr {$m6x(P)+0.2}] [expr {$yt($n)-0.13}] [expr {$m6x(N)+0.8}] [expr {$yt($n)+0.13}] }
+# the NMOS row's lines: INP and INN across both shifters' risers; the VSS shields from the VSS bus on the left to
+# the resistors
+foreach n {INP INN} { R metal2 [expr {$m6x(P)-0.2}] [expr {$yt($n)-0.13}] [expr {$m6x(N)+0.2}] [expr {$yt($n)+0.13}] }
 
 # followers: four wells, each DUM M2 DUM on its output, an n-tap strip under the devices; P N N P
 set YF 84.0
-array set ytf {VSS 84.9 OUTN 88.2 OUTP 88.7 SHIFTP 89.9 SHIFTN 90.4}
+# OUT and SHIFT pairs between VSS shields, as over the NMOS row
+array set ytf {VSS 84.9 OUTN 87.9 OUTP 88.4 SHIFTP 89.4 SHIFTN 89.9}
+set yshieldf {87.4 88.9 90.4}
 set wellw 5.6 ; set wellgap 2.0
 set x [expr {$XC - (4*$wellw + 3*$wellgap)/2}]
 foreach {nm half} {M2PA P M2NA N M2NB N M2PB P} {
@@ -368,6 +391,10 @@ R metal2 $fl [expr {$ytf(OUTN)-0.13}] $fr [expr {$ytf(OUTN)+0.13}]
 W metal2 1.0 [expr {$ytf(VSS)-0.2}] $fr [expr {$ytf(VSS)+0.2}]
 V1 1.5 $ytf(VSS)
 foreach h {P N} { R metal2 [expr {$fl-4.5}] [expr {$ytf(SHIFT$h)-0.13}] [expr {$fr+4.5}] [expr {$ytf(SHIFT$h)+0.13}] }
+foreach y $yshieldf {
+    R metal2 1.0 [expr {$y-0.13}] [expr {$fr+4.5}] [expr {$y+0.13}]
+    V1 1.5 $y
+}
 
 # top sources: one n-well on VDD, DUM M4PA M4NA M4NB M4PB DUM, 20 um fingers; an n-tap strip above the gates
 set YM 93.0
@@ -400,22 +427,25 @@ foreach k {0 1} { R metal1 [expr {[sx p $x 0.5 $k]-0.13}] [expr {$YM-0.4}] [expr
 R metal1 [expr {$m4l+0.2}] [expr {$YM+20.45}] [expr {$x-0.5}] [expr {$YM+20.61}]
 R metal2 $m4l [expr {$ytm(OUTP)-0.13}] $x [expr {$ytm(OUTP)+0.13}]
 R metal2 $m4l [expr {$ytm(OUTN)-0.13}] $x [expr {$ytm(OUTN)+0.13}]
-W metal2 $XVDD [expr {$ytm(VDD)-0.3}] [expr {$x+1.8}] [expr {$ytm(VDD)+0.3}]
+W metal2 $XVDD [expr {$ytm(VDD)-0.3}] [expr {max($x+1.8, $m6d(N)+0.5)}] [expr {$ytm(VDD)+0.3}]
+foreach h {P N} {
+    R metal3 [expr {$m6d($h)-0.13}] [expr {$YA-0.65}] [expr {$m6d($h)+0.13}] [expr {$ytm(VDD)+0.2}]
+    V2 $m6d($h) $ytm(VDD)
+}
 
 # ---- resistors: DUM RLP RDEG RLN DUM, rppd 1 um wide, right of the buses ---------------------------------------
-# RLP and RLN 73.4 um, their top contacts on the SHIFT lines; RDEG 13 um, its top contact on TAILP and its
-# centre at the loads' centre height. Dummies are 73.4 um bars with both ends on VSS, 1.4 um higher so that
-# their top contacts clear the lines that cross them.
-set XR0 [expr {$busx(a) + 2.6}]
+# RLP and RLN 18.35 um, their top contacts on the SHIFT lines; RDEG 13 um, its top contact on TAILP. Dummies are
+# 18.35 um bars with both ends on VSS, 3 um higher so that their top contacts clear the lines that cross them.
+set XR0 [expr {$busx(S7) + 2.6}]
 proc rppd {name l x y} {
     box [f $x]um [f $y]um [f $x]um [f $y]um
     magic::gencell sg13g2::rppd $name w 1.0 l $l bar 0 guard 0
 }
-set yrl [expr {$yt(SHIFTP) - 73.4 - 0.67}]
+set yrl [expr {$yt(SHIFTP) - 18.35 - 0.67}]
 set yrd [expr {$yt(TAILP) - 13.0 - 0.67}]
-foreach {nm l i} {RDUML 73.4 0 RLP 73.4 1 RDEG 13.0 2 RLN 73.4 3 RDUMR 73.4 4} {
+foreach {nm l i} {RDUML 18.35 0 RLP 18.35 1 RDEG 13.0 2 RLN 18.35 3 RDUMR 18.35 4} {
     set x [expr {$XR0 + 2.5*$i}]
-    set y [expr {$nm eq "RDEG" ? $yrd : ([string match RDUM* $nm] ? $yrl + 1.4 : $yrl)}]
+    set y [expr {$nm eq "RDEG" ? $yrd : ([string match RDUM* $nm] ? $yrl + 3.0 : ($nm eq "RLN" ? $yrl + $yt(SHIFTN) - $yt(SHIFTP) : $yrl))}]
     rppd $nm $l $x $y
     set rx($nm) [expr {$x + 0.5}]
     set rbot($nm) [expr {$y + 0.19}]
@@ -432,22 +462,23 @@ foreach {nm l i} {RDUML 73.4 0 RLP 73.4 1 RDEG 13.0 2 RLN 73.4 3 RDUMR 73.4 4} {
     }
 }
 W metal1 $AXR [expr {$Y0-1.05}] [expr {$XR0+2.5*4+1.2}] [expr {$Y0-0.65}]
-# SHIFT lines: from the shifters to the loads' top contacts (SHIFTN steps down onto RLN's contact)
-R metal2 35.3 [expr {$yt(SHIFTP)-0.13}] [expr {$rx(RLP)+0.2}] [expr {$yt(SHIFTP)+0.13}]
-# SHIFTN runs on to the left past its shifter, so that the two SHIFT lines are of equal length
-set lshift [expr {$rx(RLP) + 0.2 - 35.3}]
-R metal2 [expr {$rx(RLN) + 0.43 - $lshift}] [expr {$yt(SHIFTN)-0.13}] [expr {$rx(RLN)+0.43}] [expr {$yt(SHIFTN)+0.13}]
-R metal2 [expr {$rx(RLN)-0.43}] [expr {$rtop(RLN)-0.1}] [expr {$rx(RLN)+0.43}] [expr {$yt(SHIFTN)+0.13}]
-# tail lines: from the pair's sources past their buses; TAILP onto RDEG's top contact, TAILN down on Metal3
-# TAILN turns down on Metal3 to RDEG's bottom contact; TAILP starts that much further left, for equal lengths
+# SHIFT and TAIL lines: each pair from the same left end, left of M6P, so that both cross both shifters; each on to
+# its own resistor's top contact (RLN's bar sits 0.8 um higher, under SHIFTN); TAILN turns down on Metal3 to
+# RDEG's bottom contact
+set xline0 35.3
+R metal2 $xline0 [expr {$yt(SHIFTP)-0.13}] [expr {$rx(RLP)+0.2}] [expr {$yt(SHIFTP)+0.13}]
+R metal2 $xline0 [expr {$yt(SHIFTN)-0.13}] [expr {$rx(RLN)+0.2}] [expr {$yt(SHIFTN)+0.13}]
 set xtn [expr {$rx(RDEG) - 1.6}]
-set ltail [expr {$yt(TAILN) - $rbot(RDEG) + 1.6}]
-R metal2 [expr {$m1l - $ltail}] [expr {$yt(TAILP)-0.13}] $rx(RDEG) [expr {$yt(TAILP)+0.13}]
-R metal2 $m1l [expr {$yt(TAILN)-0.13}] [expr {$xtn+0.2}] [expr {$yt(TAILN)+0.13}]
+R metal2 $xline0 [expr {$yt(TAILP)-0.13}] [expr {$rx(RDEG)+0.2}] [expr {$yt(TAILP)+0.13}]
+R metal2 $xline0 [expr {$yt(TAILN)-0.13}] [expr {$xtn+0.2}] [expr {$yt(TAILN)+0.13}]
 V2 $xtn $yt(TAILN)
 R metal3 [expr {$xtn-0.13}] [expr {$rbot(RDEG)-0.13}] [expr {$xtn+0.13}] [expr {$yt(TAILN)+0.2}]
 R metal3 [expr {$xtn-0.13}] [expr {$rbot(RDEG)-0.13}] [expr {$rx(RDEG)+0.2}] [expr {$rbot(RDEG)+0.13}]
 V2 $rx(RDEG) $rbot(RDEG)
+foreach y $yshield {
+    R metal2 1.0 [expr {$y-0.13}] [expr {$XR0-0.6}] [expr {$y+0.13}]
+    V1 1.5 $y
+}
 V1 $busx(T) $yt(TAILP) ; set busend(T) $yt(TAILP)
 V1 $busx(t) $yt(TAILN) ; set busend(t) $yt(TAILN)
 
@@ -463,13 +494,22 @@ vjoin 35.6 [list $yt(SHIFTP) $ytf(SHIFTP)]
 vjoin [expr {2*$XC - 35.6}] [list $yt(SHIFTN) $ytf(SHIFTN)]
 
 # ---- buses and trunks ------------------------------------------------------------------------------------------
+# every bit's line from the lowest track to the highest feeder, the tails' on to the NMOS row, the VSS lines from
+# the VSS rail under the array as high as the tails': the lines of the two halves are then of equal length
+set ybot 1e9 ; set bittop -1e9
+foreach ch [array names bustrack] { foreach y $bustrack($ch) { set ybot [expr {min($ybot, $y - 0.2)}] } }
+foreach ch {A B C D E F a b c d e f} { set bittop [expr {max($bittop, $busend($ch) + 0.2)}] }
+set tailtop [expr {max($busend(T), $busend(t)) + 0.2}]
 foreach ch $busorder {
-    set ys [lsort -real $bustrack($ch)]
-    R metal1 [expr {$busx($ch)-0.13}] [expr {[lindex $ys 0]-0.2}] [expr {$busx($ch)+0.13}] [expr {$busend($ch)+0.2}]
+    switch -glob -- $ch {
+        S* { set y1 [expr {$Y0 - 1.05}] ; set y2 $tailtop }
+        T - t { set y1 $ybot ; set y2 $tailtop }
+        default { set y1 $ybot ; set y2 $bittop }
+    }
+    R metal1 [expr {$busx($ch)-0.13}] $y1 [expr {$busx($ch)+0.13}] $y2
 }
-W metal1 1.0 [expr {$Y0-1.05}] 2.0 [expr {$ytf(VSS)+0.2}]
+W metal1 1.0 [expr {$Y0-1.05}] 2.0 [expr {[lindex $yshieldf end]+0.2}]
 W metal3 $XVDD [expr {$yIn+3.0}] [expr {$XVDD+1.0}] [expr {$ytm(VDD)+0.3}]
-V2 [expr {$XVDD+0.5}] $yt(VDD)
 V2 [expr {$XVDD+0.5}] $ytm(VDD)
 
 # ---- ports: labels on metal drawn here -------------------------------------------------------------------------

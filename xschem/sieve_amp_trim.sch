@@ -65,15 +65,15 @@ C {devices/lab_pin.sym} 720 -400 0 1 {name=l16 lab=OUTP}
 N 680 -400 680 -250 {lab=SHIFTP}
 N 480 -250 680 -250 {lab=SHIFTP}
 N 680 -250 860 -250 {lab=SHIFTP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -400 0 0 {name=M6P w=3.2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {level shifter: narrow so its Vgs lowers SHIFT and the output CM} 880 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -400 0 0 {name=M6P w=12.8u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {level shifter: dense current so its Vgs lowers SHIFT and the output CM; four fingers of 3.2/0.3, each with the current one had, halve the offset at the same Vgs} 880 -480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 860 -430 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l18 lab=INP}
 C {devices/lab_pin.sym} 860 -400 0 1 {name=l19 lab=VSS}
 N 860 -370 860 -250 {lab=SHIFTP}
 C {devices/lab_pin.sym} 860 -250 0 1 {name=l20 lab=SHIFTP}
-C {sg13g2_pr/rppd.sym} 860 -150 0 0 {name=RLP w=1u l=73.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {shifter load: sets its current and, with gmb, the follower path gain A} 880 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 -150 0 0 {name=RLP w=1u l=18.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {shifter load: sets its current (a quarter of 73.4 um for four fingers) and, with gmb, the follower path gain A} 880 -170 0 0 0.2 0.2 {}
 N 860 -250 860 -180 {lab=SHIFTP}
 C {devices/lab_pin.sym} 860 -120 0 1 {name=l21 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M4NA w=80u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -120,15 +120,15 @@ C {devices/lab_pin.sym} 1720 -400 0 1 {name=l37 lab=OUTN}
 N 1680 -400 1680 -250 {lab=SHIFTN}
 N 1480 -250 1680 -250 {lab=SHIFTN}
 N 1680 -250 1860 -250 {lab=SHIFTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -400 0 0 {name=M6N w=3.2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {level shifter: narrow so its Vgs lowers SHIFT and the output CM} 1880 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -400 0 0 {name=M6N w=12.8u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {level shifter: dense current so its Vgs lowers SHIFT and the output CM; four fingers of 3.2/0.3, each with the current one had, halve the offset at the same Vgs} 1880 -480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 -430 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1820 -400 0 0 {name=l39 lab=INN}
 C {devices/lab_pin.sym} 1860 -400 0 1 {name=l40 lab=VSS}
 N 1860 -370 1860 -250 {lab=SHIFTN}
 C {devices/lab_pin.sym} 1860 -250 0 1 {name=l41 lab=SHIFTN}
-C {sg13g2_pr/rppd.sym} 1860 -150 0 0 {name=RLN w=1u l=73.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {shifter load: sets its current and, with gmb, the follower path gain A} 1880 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1860 -150 0 0 {name=RLN w=1u l=18.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {shifter load: sets its current (a quarter of 73.4 um for four fingers) and, with gmb, the follower path gain A} 1880 -170 0 0 0.2 0.2 {}
 N 1860 -250 1860 -180 {lab=SHIFTN}
 C {devices/lab_pin.sym} 1860 -120 0 1 {name=l42 lab=VSS}
 N 320 -300 320 -50 {lab=TAILN}
