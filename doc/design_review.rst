@@ -217,9 +217,15 @@ bench at one corner on the tree of the commit that made the change.
      - high
      - The drawn halves are not routed as mirror images; supply rejection fell from 108 dB (schematic) to 58 dB
        (extraction) and follows the trim code
-     - Mirror-image tracks about a VSS line, shielded tail and shifter lines, VDD kept off them
-     - response at three corners; amp_gain's supply figure at codes 27, 32 and 37
-     - Open: release 2, part 4
+     - Each pair of the halves' lines side by side between VSS shields over the NMOS row and the followers, VDD to
+       the shifters on Metal3; the array's buses with a VSS line between bits and equal lengths, its row tracks
+       across the full width in mirrored order, stacked so that tracks meeting across a row's edge are mirror
+       pairs, centred on the channels
+     - response at three corners; amp_gain's supply figure at codes 27, 32 and 37 (doc/design-notes.md, Drawn
+       amplifier, second pass)
+     - Closed: ``signoff run signoff/sieve.toml`` on the tree of commit eab6e4c read 96.2, 99.1 and 95.0 dB in the
+       nominal response runs at tt, ss_cold and ff_hot (58.2, 70.6 and 59.1 before); amp_gain's supply figure
+       -104.5, -106.3 and -103.5 dB at codes 27, 32 and 37 (tt), within 2.8 dB
    * - R24
      - medium
      - amp_cm and amp_gain read v(outp) after ``ac`` without checking that it ran: a failed operating point leaves
@@ -238,17 +244,25 @@ bench at one corner on the tree of the commit that made the change.
      - The benches named the kit's standard cells by a machine path; the README and merge_parallel.py say the
        kit's mismatch scales with total area; the P half's bits spread wider; no row on the trim's steps
      - The standard cells from the kit under $PDK_ROOT, as signoff writes them into each run's cells.spice; the
-       rest in release 2, part 4
-     - response and logic_cosim at tt with the include gone (doc/design-notes.md, Bench mechanics)
-     - Closed for the kit path; the rest open (release 2, part 4)
+       map from layout/trim_map.py, each bit's halves with the same centroid and second moments, printed by the
+       layout script; row trim_monotonic (amp_gain's steps_not_rising at three corners, the largest step printed);
+       the README and layout/merge_parallel.py say that dW and dL are drawn per instance
+     - response and logic_cosim at tt with the include gone (doc/design-notes.md, Bench mechanics); ``make
+       layout``; ``signoff run signoff/amp.toml``
+     - Closed: every bit's halves agree in centroid and xx, yy and xy moments but bit 1's xy (+45 and -45 um2) and
+       bit 0's centroid (one unit); trim_monotonic met at tt, ss_cold and ff_hot, largest steps 0.528, 0.512 and
+       0.527 % of G (tree of commit eab6e4c)
    * - R26
      - high
      - The trim-range check leaves out the amplifier's own output offset, the largest term; no row sees SAT
-     - amp_gain prints the amplifier's output offset; measure/trim_range.py takes it with the latch's; the
-       response bench saves SAT (response.sat)
-     - ``make amp-mismatch``; tests/test_trim_range.py (10 mV at one input fails both ways)
-     - Open: the check with the amplifier's offset is not yet run (signoff/pending, trim_range); M6, the SAT row
-       and the range in release 2, part 4
+     - amp_gain prints the amplifier's output offset at zero input and at +-Vcal; measure/trim_range.py takes the
+       latter with the latch's; row search_in_range holds SAT at 0 in every response run; M6 as four fingers of
+       the old device at its current density, which halves its offset at the same operating point
+     - ``make amp-mismatch``; ``make amp-offset-check`` (tests/cases/amp_input_offset_10mv.patch);
+       tests/test_trim_range.py
+     - Open (signoff/pending, trim_range): the amplifier's offset sigma at +-Vcal fell from 4.1 to 2.4 mV
+       (ss_cold) and 2.1 mV (ff_hot), and search_in_range is met in all 18 runs, but the margins stay short
+       (doc/design-notes.md, Drawn amplifier, second pass; Trim range)
    * - R27
      - medium
      - latch_decide's threshold search read its decision without checking that the transient reached 197 ns

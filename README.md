@@ -24,39 +24,42 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit bb45300 with an empty HOME (its
-spec/table.md and values.csv and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below). The amplifier with its trim DAC is simulated as drawn: Magic's
+Every figure below is from one run of `signoff run signoff/sieve.toml` on the tree of commit eab6e4c (its
+report.json and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below). The amplifier with its trim DAC is simulated as drawn: Magic's
 extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
 Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
 runs them with the calibration logic in Icarus, at the corner's process, supply and temperature.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99878 | 1.0071 | 0.99169 | 0.9939 to 0.9993 (tt), 1.0053 to 1.0080 (ss_cold), 0.9860 to 0.9922 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.099 | -0.341 | -0.092 | -0.372 to -0.087 |
-| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.97 | 28.95 | 28.933 to 28.989 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 58.2 | 70.6 | 59.1 | 50.4 to 64.6 (tt), 50.2 to 69.0 (ss_cold), 50.7 to 59.2 (ff_hot) |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.44 | | | |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99998 | 1.0096 | 0.99125 | 0.9952 to 0.9993 (tt), 1.0064 to 1.0102 (ss_cold), 0.9873 to 0.9911 (ff_hot) |
+| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 |
+| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.96 | 28.96 | 28.939 to 28.981 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 96.2 | 99.1 | 95.0 | 64.3 to 84.1 (tt), 64.7 to 76.8 (ss_cold), 61.2 to 72.4 (ff_hot) |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.38 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
-| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.494 | 0.377 | 0.621 | 0.493 to 0.499 (tt) |
-| Step overshoot (%) | at most 20 | 2.24 | 2.39 | 2.07 | 1.98 to 2.41 |
+| Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.599 | 0.454 | 0.755 | 0.596 to 0.606 (tt) |
+| Step overshoot (%) | at most 20 | 2.26 | 2.42 | 2.07 | 2.00 to 2.43 |
 | Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.129 | 0.112, 0.149 | 0.079, 0.113 | |
-| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 67.7 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.13 | +1.57 | -2.02 | |
-| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9958 | | 0.9887 | |
+| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 61.9 | | | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.01 | +1.83 | -2.07 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9970 | | 0.9883 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
 The trim codes found were 31 to 33 at tt, 28 to 31 at ss_cold and 35 to 37 at ff_hot (32, 29 and 36 in the nominal
-runs), and SAT stayed low in all 18 (response.sat, recorded for review case R26; no row holds it yet). The bias reaches 0.1 % of its final current within 0.275 us at every corner and both temperatures (startup
-bench, settle_0p1_us). The supply rejection was 108 to 110 dB on the symmetric schematic: the drawn halves differ in
-their wiring capacitance. The blocks at the crossings of the specification's ranges are in doc/design-notes.md,
-Crossings (run on the schematic of release 2, part 1).
+runs), and SAT stayed low in all 18 (row search_in_range, review case R26). The bias reaches 0.1 % of its final
+current within 0.275 us at every corner and both temperatures (startup bench, settle_0p1_us). The supply rejection
+of the nominal runs, 95 to 99 dB, is that of the drawn halves as mirror images (Drawn amplifier, below); the
+mismatch samples read 61 to 84 dB, set by the devices' random mismatch, not the drawing. The blocks at the crossings
+of the specification's ranges are in doc/design-notes.md, Crossings.
 
 The amplifier alone (`make amp-gain`, i.e. `signoff sim signoff/sieve.toml amp_gain`, nominal, on the extracted
-amplifier, a copy of the tree of commit 1b3633e) gives G = 0.9717 at code 32 at tt, 0.8788 at code 0 and 1.0994 at
-code 63 (-9.4 % and +13.4 % of k), a largest step of 0.527 % of G, and 432 uA with its trim DAC and 37 uA of bias;
-G at code 32 is 0.9833 at ss_cold and 0.9574 at ff_hot. The supply current row is measured with the logic in Icarus, which draws nothing there.
+amplifier, the tree of commit eab6e4c) gives G = 0.9723 at code 32 at tt, 0.8794 at code 0 and 1.1001 at code 63
+(-9.3 % and +13.4 % of k), a largest step of 0.528 % of G with every step rising, and 535 uA with its trim DAC and
+37 uA of bias; G at code 32 is 0.9839 at ss_cold and 0.9580 at ff_hot. Its differential output per volt of supply at
+2 MHz is -106.3, -104.5 and -103.5 dB at codes 32, 27 and 37 (tt). The supply current row is measured with the
+logic in Icarus, which draws nothing there.
 
 ## Using it
 
@@ -106,9 +109,10 @@ With RSTN low the filter input and the amplifier input (node 4) are tied to +-Vc
 VREFP and VREFN, and the trim sits at code 32. After RSTN rises, two 6-bit searches run, each bit given 8 cycles to
 settle and one strobe: pass A with the reference as it is, pass B with it reversed and the decision inverted. The
 latch compares the amplifier's output with k*Vcal (k = 32/33, a ladder ratio) through sampling capacitors, so only
-the latch's offset remains, and the two passes cancel it. The latch's preamplifier stores its own offset on the
-sampling capacitors in P2, which keeps what is left small enough for each pass to find its code inside the trim's
-range (review case R19). The code used is the mean of the two, with the half-LSB
+the amplifier's and the latch's offsets remain, and the two passes cancel them. Each pass must still find its code
+inside the trim's range with both offsets (review cases R19 and R26): the latch's preamplifier stores its own offset
+on the sampling capacitors in P2, and the amplifier's level shifters are four fingers each, which halves their share
+(Drawn amplifier, below; the range that is left is in signoff/pending, trim_range). The code used is the mean of the two, with the half-LSB
 bias of each pass compensated. The search takes 122 cycles from the release of RSTN to DONE.
 
 The whole filter's figures are taken after calibration. The supply current (idd_ma) is the mean current from VDD
@@ -123,33 +127,45 @@ device generators with Metal1 to Metal3 straps. The bias and every other block s
 
 ![layout](doc/sieve_amp_trim_layout.png)
 
-- Trim units: 176 units (W 3.2 um, L 3 um) in 8 rows of 22, a ring of dummies around them. Every bit's units and
-  each half's fixed tail units lie point-symmetric about the array's centre, so the two halves' units of a bit
-  share that centroid; bit 0 (one unit a half) and the 25th fixed unit of each half sit on the four centre cells.
-  Each row carries its units' drains on Metal2 tracks to vertical buses at the right.
+- Trim units: 176 units (W 3.2 um, L 3 um) in 8 rows of 22, a ring of dummies around them. The map
+  (layout/trim_map.tcl, written by layout/trim_map.py, `make trim-map`) gives each row as many P as N units of every
+  bit, and each bit of the two halves the same centroid and the same second moments about the array's centre; bit 0
+  (one unit a half) and the 25th fixed unit of each half sit on the four centre cells. Each row carries its units'
+  drains on Metal2 tracks that all run the row's width and on past the buses at the right: the P half's nets, then
+  the N half's in the mirror order, so that each track's neighbours are mirror images of its partner's. The buses
+  run each bit's P and N lines side by side with a VSS line between bits, every bit's lines of equal length.
 - Amplifier, each row mirror-symmetric about the array's centre line: the pair M1 (P N N P, a dummy at each end)
-  with the level shifters M6P and M6N outside it; the followers M2 in four n-wells (P N N P), each well on its own
-  output with a dummy at each end; the top sources M4 (P N N P, dummies at the ends) in one n-well with an n-tap
-  strip above and below the 20 um fingers. The loads RLP and RLN and the degeneration RDEG are rppd bars in one
-  row between two dummy bars.
+  with the level shifters M6P and M6N outside it (four fingers of 3.2/0.3 um each, drains in the middle, fed from
+  the top VDD line on Metal3); the followers M2 in four n-wells (P N N P), each well on its own output with a dummy
+  at each end; the top sources M4 (P N N P, dummies at the ends) in one n-well with an n-tap strip above and below
+  the 20 um fingers. The loads RLP and RLN (18.35 um) and the degeneration RDEG are rppd bars in one row between two
+  dummy bars. Over the NMOS row and the followers, each pair of lines (SHIFT, TAIL, OUT, IN) lies side by side
+  between VSS shields, with VDD off them.
 - Steering switches in two rows (P, and N as its mirror) with the TRIM and TRIMB lines between them, the six
   complement inverters at their left; substrate ties between every switch pair.
 
-Layout figures, printed by the script from its own geometry (`make layout` in the CI run of commit 6f38213): size 122.7 x
+Layout figures, printed by the script from its own geometry (`make layout`, the tree of commit eab6e4c): size 127.2 x
 114.7 um; the largest distance from any part of an N+ area outside a well to a substrate tie 11.66 um (LU.b: 20 um);
 the least space beside a wide line 0.220 um, beside a 0.4 um VSS rail on Metal1 (0.22 um needed). The kit's DRC
-finds no error and LVS matches (`signoff run signoff/amp.toml`, same run; area 14,072 um2).
-The script also prints each net's unit count and centroid in the array.
+finds no error and LVS matches (`signoff run signoff/amp.toml`, same tree; area 14,586 um2). The script also prints each net's unit
+count, centroid and second moments in the array: every bit's two halves agree in all of them but bit 1's xy moment
+(+45 and -45 um2, two units a half) and bit 0's centroid (one unit a half, 6.4 um apart); the fixed units'
+centroids lie 0.26 um apart and their xy moments 0.8 um2 apart.
 
-The block's own row (amp.toml, bench amp_cm, on the extracted amplifier, same CI run): the closed gain at codes 0, 32 and 63
+The block's own rows (amp.toml, on the extracted amplifier, same tree): the closed gain at codes 0, 32 and 63
 changes across the input CM window 0.72 to 0.78 V, relative to its value at 0.75 V where calibration runs, by at most
-0.969 % at tt, 1.266 % at ss_cold and 0.777 % at ff_hot, each at code 63, against 1 %. ss_cold misses, and the row is
-in signoff/pending with three attempts (doc/design-notes.md, Gain across the input CM window).
+1.91 % at tt, 2.51 % at ss_cold and 1.53 % at ff_hot (bench amp_cm, against 1 %; in signoff/pending with three
+attempts, doc/design-notes.md, Gain across the input CM window), and every step of G between adjacent codes rises
+at the three corners, the largest step being 0.528 %, 0.512 % and 0.527 % of G at tt, ss_cold and ff_hot against
+the architecture's 0.55 % (bench amp_gain, row trim_monotonic).
 
-The filter's runs simulate Magic's extraction (capacitance only, 420 capacitors) with the parallel fingers of each
-device merged into one device, and the dummies whose terminals are all on one net left out (574 fingers into 58
-devices; `make extracted`). Merging keeps every capacitance and each device's total W, L and junction areas; the
-kit's mismatch scales with a device's total area, so a merged bit draws the spread that its units' sum would.
+The filter's runs simulate Magic's extraction (capacitance only) with the parallel fingers of each device merged
+into one device, and the dummies whose terminals are all on one net left out (580 fingers into 58 devices; `make
+extracted`). Merging keeps every capacitance and each device's total W, L and junction areas. The kit draws the
+threshold and mobility mismatch with a spread that falls with a device's total area, so a merged bit draws the
+spread of its units' sum; its dW and dL draws are per instance, so a merged bit takes one draw for all its units
+where separate units would average theirs. For bit 5 that is 0.07 % of current from dL in place of 0.01 % and
+0.004 % from dW in place of 0.02 %, beside about 0.2 % from the threshold, so no figure moves by it.
 signoff compares this netlist with the schematic before each run: a copy with one unit's gate moved from VBN to VBP
 was refused ("not an extraction of this cell").
 

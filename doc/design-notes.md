@@ -157,6 +157,27 @@ the same trim codes and cutoffs as the old latch in the same decks at tt, ss_col
 1.0049, 0.98879 MHz; Simulation time). The largest LSB of 8 of the 60 amp_gain samples stays above 0.55 % (first entry, the DAC's mismatch),
 now listed on its own in signoff/pending (trim_lsb).
 
+**Symptom (review case R26).** The check above counted only the latch's offset; the amplifier's own output offset,
+which each pass sees beside it, was left out. **Cause.** measure/trim_range.py read no amplifier offset, and amp_gain
+printed it only at zero input. **Fix.** amp_gain prints the offset at +-Vcal (offset_vcal_mv, the even part of the
+output with the inputs at +100 and -100 mV a side), and trim_range.py takes it with the latch's. `make amp-mismatch`
+then left -4.036 % (code 0, ss_cold) and -3.087 % (code 63, ff_hot) on the tree of commit 6381663; with the shifters
+as four fingers (Drawn amplifier, second pass) the same target on the tree of commit eab6e4c reads:
+
+| | ss_cold | ff_hot |
+|---|---|---|
+| code 0 and code 63, G/k - 1: mean, sigma (%) | -8.070, 0.200; +13.992, 0.992 | -10.686, 0.127; +11.540, 0.586 |
+| amplifier offset at +-Vcal: mean, sigma (mV) | +1.011, 2.441 | +0.850, 2.053 |
+| latch offset: mean, sigma (mV), kcal (mV) | +0.117, 1.489; 190.7 | +0.007, 2.550; 191.2 |
+| margins at code 0 and code 63 (%) | -1.322, +1.434 | +0.881, -0.101 |
+
+The range still falls short at code 0 at ss_cold and, by 0.1 %, at code 63 at ff_hot, and trim_range stays in
+signoff/pending. The amplifier's mean offset (about 1 mV at both corners, against 0.45 mV of sampling error in the
+mean of 30) is taken as a magnitude. `make amp-offset-check` applies tests/cases/amp_input_offset_10mv.patch (10 mV
+in series with INP in a copy of the benches) and reruns amp_gain with the same samples: the amplifier's mean offset
+reads -8.726 and -8.700 mV, the margins fall to -5.235 % (code 0, ss_cold) and -4.323 % (code 63, ff_hot), and
+trim_range.py exits 1, as it must.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench, nominal, at ss_cold and at the three crossings of the
@@ -564,6 +585,69 @@ Failures met while drawing it (`signoff run signoff/amp.toml --only drc,lvs,pex`
   further left, so each pair is of equal length; the response bench at the three corners (`signoff sim
   signoff/sieve.toml response --samples 0`, a copy of the tree of this change) found the same codes, fc 0.99907,
   1.0067 and 0.99189 MHz, and supply rejection 58.2, 70.6 and 59.1 dB (57.9, 69.5 and 58.8 before).
+
+## Drawn amplifier, second pass (review cases R23, R25, R26)
+
+**Supply rejection (R23).** Symptom: 58 dB in the nominal response runs at tt and ff_hot on the extraction, against
+108 to 110 dB on the schematic, and the amplifier alone (amp_gain's new supply figure, the differential output per
+volt of supply at 2 MHz) read -85.3, -61.9 and -62.0 dB at codes 27, 32 and 37 (tt, the tree of commit 6381663).
+Cause, from the coupling capacitances of the merged extraction taken pair by pair against their mirror pairs: the
+off bits' unit drains sit on the dump switches' VDD and carry the supply, and the bus column ran T t F f E e ...,
+so each N bit's bus lay beside the next P bit's (DN5 beside DP4: 43.8 fF against 1.7 fF for its mirror); the row
+tracks did the same, TAILN ran beside P bits' tracks (38 fF to DP2, against 0.8 fF), and over the NMOS row VDD lay
+between TAILP and SHIFTP (TAILP 20.2 fF and SHIFTP 6.7 fF to VDD, against 12.9 and 0.5 fF). Which bits are off
+sets which of these carry the supply, so the figure followed the code. Fix, in four steps, each checked with DRC,
+LVS and amp_gain at tt (`signoff run signoff/amp.toml --only drc,lvs,pex`, `make extracted`, `signoff sim
+signoff/sieve.toml amp_gain --corner tt --samples 0`, in a worktree of commit 6381663):
+
+| Step | code 27 (dB) | code 32 (dB) | code 37 (dB) |
+|---|---|---|---|
+| as drawn | -85.3 | -61.9 | -62.0 |
+| buses S T t S F f S ... (a VSS line between bits, every bit's lines of equal length); row tracks the row's full width, P nets then N nets in the mirror order; the map below | -76.4 | -75.8 | -75.8 |
+| NMOS row: SHIFT, TAIL, OUT and IN pairs between VSS shields; VDD to the shifters on Metal3 from the top line; each pair from the same left end (M6 then 6.4/0.6 um, below) | -96.5 | -117.3 | -108.8 |
+| the shifters as four fingers (below); rows 1, 3, 4 and 6 of the array stacked the other way up, so that tracks meeting across a row's edge are mirror pairs (TAILP beside DN5 there had given 3.3 fF against 0.2 fF) | -102.8 | -109.7 | -105.9 |
+| tracks centred on each row's channels (bottom-aligned and top-aligned stacks read 6.9 and 9.3 dB apart across the codes) | -106.8 | -109.2 | -105.5 |
+| the IN pair's shields at 0.5 um on both sides (INN had 9.8 fF to VSS against 6.1 fF for INP), the followers' OUT and SHIFT pairs between shields | -104.5 | -106.3 | -103.5 |
+
+The nominal response run at tt read 68.9 dB before the last step and 96.4 dB after it: with the amplifier's own
+supply path gone, a common-mode disturbance at node 4 became differential through the inputs' unequal capacitance.
+`signoff run signoff/sieve.toml` on the tree of commit eab6e4c read 96.2, 99.1 and 95.0 dB in the nominal runs at
+tt, ss_cold and ff_hot, and 61.2 to 84.1 dB in the mismatch samples (the devices' random mismatch); amp_gain's
+supply figure lies within 2.8 dB across codes 27, 32 and 37 at tt (3.7 dB at ss_cold and ff_hot before the last
+step).
+
+**Array map (R25).** The old map put each net's units point-symmetric, so the two halves of a bit shared a centroid,
+but the P half's units lay further out: xx moments of 694 against 634 um2 (bit 5) and 1028 against 788 um2 (bit 2).
+layout/trim_map.py keeps the bits' places (bit 1 moved to columns 6 and 15 of rows 3 and 4, bit 2 to columns 2, 3,
+18 and 19, so that each is mirror-symmetric) and chooses each unit's half: every split of a row's units where there
+are few, annealing on swaps within a row (fixed seed and step count) for bits 4 and 5 and the fixed units. Each row
+keeps as many P as N units of every bit, which the mirrored track stacks need. The layout script prints, and
+README's Drawn amplifier gives, the moments: equal for every bit but bit 1's xy (+45 against -45 um2; two units
+cannot match all five moments) and bit 0's centroid (one unit).
+
+**Amplifier offset (R26).** `make amp-mismatch` on the tree of commit 6381663 (amp_gain with 30 samples, latch_decide
+with 10, at ss_cold and ff_hot), with measure/trim_range.py now taking the amplifier's output offset at +-Vcal:
+
+| | ss_cold | ff_hot |
+|---|---|---|
+| amplifier offset at +-Vcal: mean, sigma (mV) | +0.150, 4.091 | +0.038, 4.123 |
+| latch offset: mean, sigma (mV) | +0.117, 1.489 | +0.007, 2.550 |
+| code 0 and code 63, G/k - 1: mean (%) | -8.117, +13.956 | -10.736, +11.508 |
+| margins at code 0 and code 63 (%) | -4.036, -1.080 | -2.046, -3.087 |
+
+The amplifier's offset is the larger term. A nominal copy with 10 mV in series with M6P's gate alone moved the
+output by 6.89 mV (amp_gain on the schematic, tt), so the shifters' 5.6 mV sigma of threshold difference gives
+3.9 mV of the 4.1. M6 at four times the area at the same W/L (6.4/0.6 um) raised SHIFT by 38 mV at tt, 43 mV at ss
+and 34 mV at ff (a bench of M6 and its load alone), and with it G by 2.0 % and the output CM by 37 mV, which the
+followers' source margin (0.113 V at ss_cold, against 0.1 V) cannot give; areas of 3.84 um2 at L 0.8 to 0.96 um
+match SHIFT at tt only (+17 mV at ss, -17 mV at ff for 4.3/0.9 um). Four fingers of the old 3.2/0.3 um device, each
+with the old current (RLP and RLN 18.35 um in place of 73.4 um), keep every operating point: G at code 32 0.97228
+against 0.97165 at tt (0.98389 and 0.95801 at ss_cold and ff_hot), output CM within 0.7 mV, at 103 uA more (535 uA
+for the amplifier with its trim at tt, against the architecture's budget of 520 uA; the filter's 0.599 mA against
+the specification's 0.83). C4 went from 24.00 to 23.75 um a side for the fingers' input capacitance: the calibrated
+cutoff at tt had fallen to 0.98679 MHz, and read 1.0026 and 1.0106 MHz with 23.70 and 23.55 um, and 0.99998 MHz
+with 23.75 um. The amplifier's offset sigma at +-Vcal fell to 2.44 mV (ss_cold) and 2.05 mV (ff_hot); the margins
+that are left are in Trim range.
 
 ## Gain across the input CM window
 
