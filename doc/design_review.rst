@@ -261,8 +261,10 @@ bench at one corner on the tree of the commit that made the change.
      - ``make amp-mismatch``; ``make amp-offset-check`` (tests/cases/amp_input_offset_10mv.patch);
        tests/test_trim_range.py
      - Open (signoff/pending, trim_range): the amplifier's offset sigma at +-Vcal fell from 4.1 to 2.4 mV
-       (ss_cold) and 2.1 mV (ff_hot), and search_in_range is met in all 18 runs, but the margins stay short
-       (doc/design-notes.md, Drawn amplifier, second pass; Trim range)
+       (ss_cold) and 2.1 mV (ff_hot), and search_in_range is met in all 18 runs, but the margins stay short:
+       -1.322 % (code 0, ss_cold) and -0.101 % (code 63, ff_hot), -1.500 % and -1.380 % at the crossings
+       ss_cold_pbcs and ff_hot_pwcs; ``make amp-offset-check`` takes them to -5.235 % and -4.323 % and fails as
+       it must (doc/design-notes.md, Drawn amplifier, second pass; Trim range)
    * - R27
      - medium
      - latch_decide's threshold search read its decision without checking that the transient reached 197 ns

@@ -178,6 +178,23 @@ in series with INP in a copy of the benches) and reruns amp_gain with the same s
 reads -8.726 and -8.700 mV, the margins fall to -5.235 % (code 0, ss_cold) and -4.323 % (code 63, ff_hot), and
 trim_range.py exits 1, as it must.
 
+At the crossings (the same tree: `signoff sim crossings/crossings.toml amp_gain --corner
+ff_hot_low,ss_cold_pbcs,ff_hot_pwcs --samples 30`, the same for latch_decide with `--samples 10`, and
+`python3 measure/trim_range.py FOLDER --corners ff_hot_low,ss_cold_pbcs,ff_hot_pwcs`; every run ran, no sample was
+refused):
+
+| Crossing, mismatch | ff_hot_low | ss_cold_pbcs | ff_hot_pwcs |
+|---|---|---|---|
+| code 0 and code 63, G/k - 1: mean (%) | -10.390, +15.767 | -7.960, +15.743 | -10.677, +9.958 |
+| amplifier offset at +-Vcal: mean, sigma (mV) | +0.851, 2.036 | +0.996, 2.379 | +0.864, 2.085 |
+| latch offset: mean, sigma (mV) | +0.042, 2.563 | +0.124, 1.629 | +0.021, 2.336 |
+| largest LSB of any sample (% of G) | 0.680 | 0.607 | 0.529 |
+| margins at code 0 and code 63 (%) | +0.498, +3.423 | -1.500, +3.163 | +1.178, -1.380 |
+
+The low end is short wherever the process is slow and cold, the high end wherever it is fast with the high supply
+and the slow passives: the range is about 3 % too narrow for both offsets with the 2 % to spare, and widening it
+breaks the LSB limit, already passed in samples at ss_cold_pbcs and in every sample at ff_hot_low (trim_lsb).
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench, nominal, at ss_cold and at the three crossings of the
