@@ -1,6 +1,7 @@
 * amp_gain: gain over trim, CM gain, output offset, HD3, settling and current of sieve_gain
-.param vcm=0.75
+.param vcm=0.75 gain_only=0
 .csparam level_cm={vcm}
+.csparam gain_only_run={gain_only}
 .csparam level_vdd={vdd}
 .include ../build/xschem/sieve_amp_trim.spice
 .include ../build/xschem/sieve_bias.spice
@@ -102,6 +103,12 @@ echo "range_high_pct = $&range_high"
 echo "lsb_max_pct = $&lsb_max"
 echo "lsb_min_pct = $&lsb_min"
 echo "steps_not_rising = $&not_rising"
+
+* the trim rows need the gains alone
+if gain_only_run > 0
+  echo "failed_analyses = $failed"
+  quit
+end
 
 * CM gain and supply current at code 32
 foreach bit 0 1 2 3 4
