@@ -211,7 +211,8 @@ bench at one corner on the tree of the commit that made the change.
      - clean-clone ``.ci/run`` under ``time``, with R measured the same day (README, Run times)
      - Open (signoff/pending, ci_cpu): the whole-filter runs at reltol 4e-4 (the THD deck at 1e-4) read the codes
        of 1e-4 but one, one code off, and fc within 0.05 % at the same code; the clean-clone CI run of commit
-       ff985cc took 5,951 CPU-s, 17.5 R (R = 339.8 s), against 13 R; commit da0ba17's, the same day, 23.2 R
+       ff985cc took 5,951 CPU-s, 17.5 R (R = 339.8 s), against 13 R; commit da0ba17's, the same day, 23.2 R; with
+       the drawn amplifier's second pass, commit 418e2d7's took 6,559 CPU-s, 16.8 R (R = 391.3 s the next day)
        (doc/design-notes.md, CI cost in R; README, Run times)
    * - R23
      - high

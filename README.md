@@ -173,30 +173,29 @@ was refused ("not an extraction of this cell").
 
 CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
 `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
-R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 2026-12-25) R was 339.8 s (user
-337.9 s, system 2.0 s, nothing else running); the same run took 335 s inside that commit's own CI run, eight runs
-side by side, so the unit holds under CI's load.
+R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 2026-12-26) R was 391.3 s (user
+388.8 s, system 2.6 s, 6 min 31 s wall, nothing else running), 15 % more than the 339.8 s of the day before: the
+machine itself ran slower, as every run of the CI run below did against the same runs the day before.
 
-The clean-clone run of `.ci/run` of commit ff985cc, with an empty HOME, on this machine's 8 cores with nothing else
-running (from `time`): 21 min 15 s wall, 5,951 CPU-s (user 5,917 s, system 34 s), 17.5 R. Both configurations ran
-whole: signoff/amp.toml and signoff/sieve.toml ended SIGNOFF OPEN, with only the items of signoff/pending open, and
-both planted faults were caught; every figure was that of the run of commit bb45300 (Results, above). The runs of
-bb45300 and 0b862fc, with the same circuits and settings, took 5,931 and 5,827 CPU-s. The same day, a clean-clone
-run of commit da0ba17 took 25 min 39 s and 7,877 CPU-s (user 7,838 s, system 39 s), 23.2 R, with the figures of the
-README of that commit.
+The clean-clone run of `.ci/run` of commit 418e2d7, with an empty HOME, on this machine's 8 cores (from `time`,
+2026-12-26; a build of commit da0ba17 for R ran beside it for its first two minutes): 23 min 47 s wall, 6,559 CPU-s
+(user 6,515 s, system 45 s), 16.8 R. Both configurations ran whole: signoff/amp.toml and signoff/sieve.toml ended
+SIGNOFF OPEN, with only the items of signoff/pending open, and both planted faults were caught; every figure was
+that of the run of commit eab6e4c (Results, above).
 
 CPU by bench (each run's deck and log time stamps; each ngspice run is one thread and at most eight ran at a time
 on the eight cores, so a run's wall time is its CPU time):
 
-| Bench | Runs | CPU a run, ff985cc | CPU, ff985cc | R | CPU, da0ba17 | R |
+| Bench | Runs | CPU a run, 418e2d7 | CPU, 418e2d7 | R | CPU, da0ba17 (2026-12-25) | R |
 |---|---|---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 226 to 266 s | 4,411 s | 13.0 | 6,009 s | 17.7 |
-| response at tt on the planted C6 fault | 1 | 232 s | 232 s | 0.7 | 337 s | 1.0 |
-| thd (tt; reltol 1e-4 in both) | 1 | 502 s | 502 s | 1.5 | 480 s | 1.4 |
-| slow_ramp (tt, ff_hot) | 2 | 207 to 212 s | 419 s | 1.2 | 574 s | 1.7 |
-| untrimmed (three corners) | 3 | 98 to 99 s | 294 s | 0.9 | 389 s | 1.1 |
-| the rest: build, tests, startup, noise, logic, signoff/amp.toml with its fault, signoff's own work | | | 93 s | 0.3 | 88 s | 0.3 |
-| Total | | | 5,951 s | 17.5 | 7,877 s | 23.2 |
+| response: three corners, nominal and five mismatch samples each | 18 | 240 to 294 s | 4,790 s | 12.2 | 6,009 s | 17.7 |
+| response at tt on the planted C6 fault | 1 | 260 s | 260 s | 0.7 | 337 s | 1.0 |
+| thd (tt; reltol 1e-4 in both) | 1 | 554 s | 554 s | 1.4 | 480 s | 1.4 |
+| slow_ramp (tt, ff_hot) | 2 | 214 to 217 s | 431 s | 1.1 | 574 s | 1.7 |
+| untrimmed (three corners) | 3 | 104 to 110 s | 319 s | 0.8 | 389 s | 1.1 |
+| amp_gain, the gains alone, for trim_monotonic (three corners) | 3 | 30 to 36 s | 101 s | 0.3 | | |
+| the rest: build, tests, startup, noise, logic, amp_cm, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 104 s | 0.3 | 88 s | 0.3 |
+| Total | | | 6,559 s | 16.8 | 7,877 s | 23.2 |
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
@@ -206,7 +205,7 @@ Release 3 will add, by estimate: the model bench at three corners (block runs of
 network, the model in Icarus, and one transistor run at the found code, about as long as an untrimmed run: 1.3 to
 2.2 R), its planted fault (the same again if its row runs at three corners, 0.5 to 0.8 R if it is aimed at one
 corner), the flow (OpenROAD on a block of about a hundred cells, 0.4 to 0.7 R) and the logic bench (under 0.1 R):
-2 to 5 R, which would take the whole brief to about 20 to 23 R against 16. The CPU total stands in signoff/pending
+2 to 5 R, which would take the whole brief to about 19 to 22 R against 16. The CPU total stands in signoff/pending
 (ci_cpu) until it holds the budget. Earlier runs, in CPU-seconds of their own day, are in doc/design-notes.md, CI
 cost in R.
 

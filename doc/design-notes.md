@@ -222,7 +222,10 @@ signoff/sieve.toml response` on the tree of commit 324fc97 (the same circuits an
 | response: passband (dB); attenuation at 6 MHz (dB); overshoot (%) | -0.336; 29.00; 2.38 | -0.083; 29.00; 2.05 | -0.206; 28.94; 2.19 | -0.131; 29.03; 2.23 |
 | response: supply current (mA); supply rejection (dB) | 0.377; 108.1 | 0.559; 96.1 | 0.447; 109.3 | 0.525; 108.7 |
 
-Every block works at every crossing, and the filter meets its rows at each. Two figures miss their budget at
+The shifters as four fingers at the same current density (Drawn amplifier, second pass) keep these operating
+points: on the tree of commit eab6e4c, amp_headroom on the schematic read 0.113 and 0.087 V (ss_cold), 0.074 and
+0.054 V (ff_hot_low), 0.103 and 0.078 V (ss_cold_pbcs) and 0.179 and 0.158 V (ff_hot_pwcs), and amp_gain at
+ff_hot_low G 0.9738 at code 32 and a largest LSB of 0.636 %. Every block works at every crossing, and the filter meets its rows at each. Two figures miss their budget at
 ff_hot_low, where the fast devices run hot at the low supply: the headroom of the follower's sources M4 at the
 window's centre (0.075 V against 0.1 V; see Amplifier headroom) and the trim's largest LSB (0.636 % of G against
 0.55 %: the fast, hot pair's gain rises more steeply with its tail current). Both are listed in signoff/pending
@@ -821,6 +824,15 @@ each other, CPU from `rusage` and `time`):
   took 20 min 44 s and 5,827 CPU-s (user 5,794 s, system 33 s), 17.1 R, with the figures of bb45300's run.
 - The clean-clone CI run of commit ff985cc (the benches' checks of R24 and R27 made to see an empty plot) took 21 min
   15 s and 5,951 CPU-s (user 5,917 s, system 34 s), 17.5 R, with the figures of bb45300's run.
+- The clean-clone CI run of commit 1ba06d1 (the drawn amplifier's second pass: the shifters as four fingers, the
+  halves' lines as mirror images, row trim_monotonic on the full amp_gain bench at three corners) took 22 min 14 s
+  and 6,052 CPU-s (user 6,010 s, system 42 s), 17.8 R: response 229 to 254 s a run (4,348 s for 18), the C6 fault
+  241 s, THD 488 s, slow_ramp 397 s, untrimmed 281 s, amp_gain 63 to 72 s a run (199 s for 3), both configurations
+  SIGNOFF OPEN with the figures of the run of eab6e4c (README, Results). The row then took the gains alone.
+- The clean-clone CI run of commit 418e2d7 (trim_monotonic on the gains alone), the next day (2026-12-26), took
+  23 min 47 s and 6,559 CPU-s, every run 5 % to 15 % longer than in the run of 1ba06d1 with the same figures (response
+  240 to 294 s, amp_gain 30 to 36 s); R, measured alone after it, was 391.3 s against 339.8 s the day before, so the
+  run is 16.8 R (README, Run times).
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
