@@ -82,6 +82,8 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | `make test` | What CI runs: the measurement and logic tests, then `signoff run` on signoff/amp.toml and on signoff/sieve.toml (every corner and mismatch sample), after printing `signoff/pending` |
 | `make amp-headroom` | Review case R14: the amplifier's current-source margins over the input CM window, at ss_cold and at the passives-against-transistors crossing; on the schematic, whose devices it reads by name |
 | `make amp-mismatch` | Review case R19: amp_gain with 30 mismatch samples and latch_decide with 10 at ss_cold and ff_hot, then `measure/trim_range.py` on their logs (the amplifier's output offset with the latch's; a sample whose analyses failed is refused), which fails if the range falls short (doc/design-notes.md, Trim range); outside CI |
+| `make amp-offset-check` | Review case R26, after `make amp-mismatch`: the planted test bug tests/cases/amp_input_offset_10mv.patch (10 mV in series with one amplifier input) in a copy of the benches, amp_gain with the same samples, and `measure/trim_range.py`, which must find the range short; outside CI |
+| `make trim-map` | Writes layout/trim_map.tcl, the trim array's map, from layout/trim_map.py (committed with its output) |
 | `make crossings` | Each block's shortest bench once at ss_cold and at the three crossings of `crossings/crossings.toml`; outside CI |
 | `make cm-apart` | Review case R21: the response bench, nominal, at ss_cold and ff_hot with the signal's CM and the reference's at opposite ends of the window, both ways (four whole-filter runs; doc/design-notes.md, Signal and reference CM apart); outside CI |
 | `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
@@ -218,9 +220,9 @@ cost in R.
 | `rtl/` | sieve_cal.sv, the calibration search |
 | `benches/` | ngspice decks: the filter benches behind the rows and one bench for each block |
 | `measure/` | Python scripts that turn the benches' records into figures |
-| `tests/` | pytest tests of the measurement scripts and of layout/merge_parallel.py, a test that each planted patch says it is a test bug and still applies, the logic testbench, and test inputs in `tests/cases/` (the two planted faults and two planted bench bugs, as patches) |
+| `tests/` | pytest tests of the measurement scripts and of layout/merge_parallel.py, a test that each planted patch says it is a test bug and still applies, the logic testbench, and test inputs in `tests/cases/` (the two planted faults and three planted bench bugs, as patches) |
 | `signoff/` | `sieve.toml` (the filter: benches, cells, its planted circuit fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
-| `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
+| `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `trim_map.py` and its output `trim_map.tcl`, the trim array's map; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
 | `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
 
