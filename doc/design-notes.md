@@ -616,7 +616,7 @@ off bits' unit drains sit on the dump switches' VDD and carry the supply, and th
 so each N bit's bus lay beside the next P bit's (DN5 beside DP4: 43.8 fF against 1.7 fF for its mirror); the row
 tracks did the same, TAILN ran beside P bits' tracks (38 fF to DP2, against 0.8 fF), and over the NMOS row VDD lay
 between TAILP and SHIFTP (TAILP 20.2 fF and SHIFTP 6.7 fF to VDD, against 12.9 and 0.5 fF). Which bits are off
-sets which of these carry the supply, so the figure followed the code. Fix, in four steps, each checked with DRC,
+sets which of these carry the supply, so the figure followed the code. Fix, in five steps, each checked with DRC,
 LVS and amp_gain at tt (`signoff run signoff/amp.toml --only drc,lvs,pex`, `make extracted`, `signoff sim
 signoff/sieve.toml amp_gain --corner tt --samples 0`, in a worktree of commit 6381663):
 
@@ -660,7 +660,7 @@ output by 6.89 mV (amp_gain on the schematic, tt), so the shifters' 5.6 mV sigma
 3.9 mV of the 4.1. M6 at four times the area at the same W/L (6.4/0.6 um) raised SHIFT by 38 mV at tt, 43 mV at ss
 and 34 mV at ff (a bench of M6 and its load alone), and with it G by 2.0 % and the output CM by 37 mV, which the
 followers' source margin (0.113 V at ss_cold, against 0.1 V) cannot give; areas of 3.84 um2 at L 0.8 to 0.96 um
-match SHIFT at tt only (+17 mV at ss, -17 mV at ff for 4.3/0.9 um). Four fingers of the old 3.2/0.3 um device, each
+match SHIFT at tt only (+16 to +19 mV at ss and -13 to -19 mV at ff for 4.4/0.88 to 4.2/0.92 um). Four fingers of the old 3.2/0.3 um device, each
 with the old current (RLP and RLN 18.35 um in place of 73.4 um), keep every operating point: G at code 32 0.97228
 against 0.97165 at tt (0.98389 and 0.95801 at ss_cold and ff_hot), output CM within 0.7 mV, at 103 uA more (535 uA
 for the amplifier with its trim at tt, against the architecture's budget of 520 uA; the filter's 0.599 mA against
