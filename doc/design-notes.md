@@ -833,6 +833,8 @@ each other, CPU from `rusage` and `time`):
   23 min 47 s and 6,559 CPU-s, every run 5 % to 15 % longer than in the run of 1ba06d1 with the same figures (response
   240 to 294 s, amp_gain 30 to 36 s); R, measured alone after it, was 391.3 s against 339.8 s the day before, so the
   run is 16.8 R (README, Run times).
+- The clean-clone CI run of commit e12cb5e (documents and signoff/pending changed since 418e2d7), the same day, took
+  23 min 8 s and 6,554 CPU-s (user 6,510 s, system 44 s), 16.7 R, both configurations SIGNOFF OPEN, exit status 0.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
