@@ -2,6 +2,7 @@
 * The including deck sets the parameters below and drives the signal nodes SIGP and SIGN. The supply rises to
 * first*vdd in ramp, stays there until hold and reaches vdd at settled (first=1 for a plain ramp). The signal's CM
 * (vcm) and the reference's (vcm_ref) are separate, since the port table lets each sit anywhere in its window.
+* trim_in is the code on TRIM_IN, which the search takes only with override=1.
 .include ../spice/sieve.spice
 .include ../spice/sieve_core.spice
 .include ../spice/sieve_net.spice
@@ -31,18 +32,23 @@ Vrefn REFNSRC 0 PWL(0 0 {ramp} {vcm_ref-0.1})
 Rrefp REFPSRC VREFP 500
 Rrefn REFNSRC VREFN 500
 
-* reset released 0.5 us after the supply is within 1 % of its final value; override and its code
+* reset released 0.5 us after the supply is within 1 % of its final value; override and its code (trim_in, 0 to 63)
 Vrstn RSTNSRC 0 PWL(0 0 {reset_at} 0 {reset_at+0.1n} {vdd})
 Rrstn RSTNSRC RSTN 50
 Vovr OVRSRC 0 PWL(0 0 {ramp} {override*vdd})
 Rovr OVRSRC TRIM_OVR 50
-Vtrimin TRIMINSRC 0 PWL(0 0 {ramp} {vdd})
-Rtrimin5 TRIMINSRC TRIM_IN5 50
-Rtrimin0 0 TRIM_IN0 50
-Rtrimin1 0 TRIM_IN1 50
-Rtrimin2 0 TRIM_IN2 50
-Rtrimin3 0 TRIM_IN3 50
-Rtrimin4 0 TRIM_IN4 50
+Vtrimin0 TRIMIN0SRC 0 PWL(0 0 {ramp} {vdd*(floor(trim_in/1)-2*floor(trim_in/2))})
+Vtrimin1 TRIMIN1SRC 0 PWL(0 0 {ramp} {vdd*(floor(trim_in/2)-2*floor(trim_in/4))})
+Vtrimin2 TRIMIN2SRC 0 PWL(0 0 {ramp} {vdd*(floor(trim_in/4)-2*floor(trim_in/8))})
+Vtrimin3 TRIMIN3SRC 0 PWL(0 0 {ramp} {vdd*(floor(trim_in/8)-2*floor(trim_in/16))})
+Vtrimin4 TRIMIN4SRC 0 PWL(0 0 {ramp} {vdd*(floor(trim_in/16)-2*floor(trim_in/32))})
+Vtrimin5 TRIMIN5SRC 0 PWL(0 0 {ramp} {vdd*(floor(trim_in/32)-2*floor(trim_in/64))})
+Rtrimin0 TRIMIN0SRC TRIM_IN0 50
+Rtrimin1 TRIMIN1SRC TRIM_IN1 50
+Rtrimin2 TRIMIN2SRC TRIM_IN2 50
+Rtrimin3 TRIMIN3SRC TRIM_IN3 50
+Rtrimin4 TRIMIN4SRC TRIM_IN4 50
+Rtrimin5 TRIMIN5SRC TRIM_IN5 50
 
 * signal source: 1 kohm with 0.2 pF at each pin
 Rsigp SIGP INP 1k

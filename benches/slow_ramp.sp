@@ -4,7 +4,7 @@
 * there through the search (a little lower than the slow ramp would be), reaches its final value 0.25 us after
 * DONE, and the pulse response is then taken as in the response bench. No supply tone.
 * first: 99 % of VDD, and never below the specified floor of 1.14 V
-.param ramp=0.2u vcm=0.75 vcm_ref=0.75 clock_at=0.25u reset_at=0.7u override=0 first={max(0.99, 1.14/vdd)}
+.param ramp=0.2u vcm=0.75 vcm_ref=0.75 clock_at=0.25u reset_at=0.7u override=0 trim_in=32 first={max(0.99, 1.14/vdd)}
 .param hold=3.8u settled=4.0u
 .param pulse_period=190 tone_amp=0 tone_at=1
 .csparam stop_time=7.05u

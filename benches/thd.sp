@@ -1,5 +1,5 @@
 * thd: calibrated filter, 400 mVpp differential at 200 kHz, one period after settling
-.param ramp=0.2u vcm=0.75 vcm_ref=0.75 clock_at=0.25u reset_at=0.7u override=0 tone_amp=0 tone_at=1 first=1
+.param ramp=0.2u vcm=0.75 vcm_ref=0.75 clock_at=0.25u reset_at=0.7u override=0 trim_in=32 tone_amp=0 tone_at=1 first=1
 .param hold={ramp+1n} settled={ramp+2n}
 * the sine starts after the calibration; the last period (5 us) is analysed, about 2 us after DONE
 .param sine_at=4.0u
