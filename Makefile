@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -163,6 +163,10 @@ logic-cosim: build
 # review case R11: the search with VDD 1 % below its final value (a row of signoff/sieve.toml)
 slow-ramp: build
 	signoff sim $(CONFIG) slow_ramp --corner tt
+
+# the real-number model from block runs at one corner, against the transistor filter at the model's code
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build
