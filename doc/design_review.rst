@@ -36,8 +36,9 @@ bench at one corner on the tree of the commit that made the change.
      - The ideal capacitors centre the pole, not the -3 dB point, and absorb no parasitics
      - C1 to C6 centred on the -3 dB point relative to 50 kHz; parasitics absorbed; one fc definition in bench and
        model
-     - response at tt: fc within 0.5 % of 1.000 MHz
-     - Closed: 0.9968 MHz after calibration at tt (clean-clone CI run of commit 06ad9ee); the R14 resizing moved it by less than 0.1 %, so the network was not recentred
+     - response at tt: fc within 0.5 % of 1.000 MHz; the bench model measures the model's cutoff with the response
+       bench's own code (measure/response.py)
+     - Closed: 0.9968 MHz after calibration at tt (clean-clone CI run of commit 06ad9ee); the R14 resizing moved it by less than 0.1 %, so the network was not recentred; C4 recentred it to 0.99998 MHz after the four-finger shifters (commit eab6e4c). The model reads 0.99648 MHz at tt, 0.34 % below the transistors at the same code (signoff sim, commit 2624178)
    * - R3
      - high
      - No current-source headroom at ss_cold with an input CM of 0.60 V
@@ -212,8 +213,9 @@ bench at one corner on the tree of the commit that made the change.
      - Open (signoff/pending, ci_cpu): the whole-filter runs at reltol 4e-4 (the THD deck at 1e-4) read the codes
        of 1e-4 but one, one code off, and fc within 0.05 % at the same code; the clean-clone CI run of commit
        ff985cc took 5,951 CPU-s, 17.5 R (R = 339.8 s), against 13 R; commit da0ba17's, the same day, 23.2 R; with
-       the drawn amplifier's second pass, commit 418e2d7's took 6,559 CPU-s, 16.8 R (R = 391.3 s the next day)
-       (doc/design-notes.md, CI cost in R; README, Run times)
+       the drawn amplifier's second pass, commit 418e2d7's took 6,559 CPU-s, 16.8 R (R = 391.3 s the next day);
+       with the model bench, its row and its fault on the model alone (release 3, part 1), commit 689041d's took
+       6,696 CPU-s, 17.1 R, the same day (doc/design-notes.md, CI cost in R; README, Run times)
    * - R23
      - high
      - The drawn halves are not routed as mirror images; supply rejection fell from 108 dB (schematic) to 58 dB

@@ -25,7 +25,8 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 ## Results
 
 Every figure below is from one run of `signoff run signoff/sieve.toml` on the tree of commit eab6e4c (its
-report.json and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below). The amplifier with its trim DAC is simulated as drawn: Magic's
+report.json and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below); the clean-clone
+CI run of commit 689041d read every one of them again, and the model's two rows, which it added. The amplifier with its trim DAC is simulated as drawn: Magic's
 extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
 Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
 runs them with the calibration logic in Icarus, at the corner's process, supply and temperature.
@@ -44,6 +45,8 @@ runs them with the calibration logic in Icarus, at the corner's process, supply 
 | In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 61.9 | | | |
 | Cutoff error before trim, code 32 (%, reported) | | -0.01 | +1.83 | -2.07 | |
 | Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9970 | | 0.9883 | |
+| Model against transistors, calibrated cutoff (%, bench model; README, Model) | at most 3 | 0.34 | 0.38 | 0.50 | |
+| The model's calibrated cutoff (MHz, the project's row model_cutoff) | 0.98 to 1.02 | 0.99648 | 1.00557 | 0.98614 | |
 | Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
 
@@ -171,45 +174,83 @@ where separate units would average theirs. For bit 5 that is 0.07 % of current f
 signoff compares this netlist with the schematic before each run: a copy with one unit's gate moved from VBN to VBP
 was refused ("not an extraction of this cell").
 
+## Model
+
+model/sieve_model.sv is the filter in SystemVerilog reals: the charge equations of the network phase by phase
+(each phase taken where it ends, as the charge of the node groups that its switches join), C1 to C6 and the rest of
+the capacitance at nodes 1 to 4 and at the output, the amplifier's closed gain G(code), its chord gain and output
+offset at +-Vcal, its input capacitance, the settling that its output resistance and load leave at the end of each
+phase, the ladder's k and Vcal, and the latch's offset; rtl/sieve_cal.sv itself runs the search on it. It runs in
+Icarus Verilog 13, whose real-valued ports serve, so Verilator is not needed. model/sieve_model_tb.sv takes it through
+the response bench's sequence: reset, calibration, and a pulse 50 periods after DONE.
+
+The bench `model` (model/model_bench.py, a command bench of signoff/sieve.toml; `make model CORNER=...`) makes the
+model's parameters at each corner from block runs through the corner's header and netlist, never from a table: the
+ladder (model/ladder_block.sp) for k and Vcal; the drawn amplifier with its trim, extracted and merged as every
+filter run takes it, with its bias (model/amp_block.sp) for G, the chord gain and the offset at every code and its
+input and output capacitance and output resistance; one half of the network (model/net_block.sp) for the
+capacitance at each node, beside lone copies of its six MIM capacitors. It runs the model, measures its cutoff with
+the response bench's own code (measure/response.py), then runs the transistor filter with TRIM_OVR high at the
+model's code (benches/model_check.sp, as long as the untrimmed bench) and prints the difference. The latch's offset is
+0 V in these nominal runs, since its halves are alike; the model takes it as a parameter for the long records.
+
+| Bench model, nominal (signoff sim on the tree of commit 2624178) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| G at codes 0, 32 and 63 (amplifier block run) | 0.8793, 0.9721, 1.0997 | 0.8922, 0.9837, 1.1083 | 0.8666, 0.9578, 1.0839 |
+| k; Vcal against the reference (ladder block run) | 0.96970; 0.9859 | 0.96970; 0.9827 | 0.96970; 0.9859 |
+| C1, C4, C6 (lone MIMs), fF | 310.3, 849.9, 2505.9 | 341.0, 934.3, 2755.2 | 279.6, 765.4, 2256.5 |
+| the rest at nodes 1, 2, 4 and the output (network block run), fF | 30.6, 51.6, 42.8, 51.0 | 31.8, 54.9, 45.1, 56.1 | 29.5, 48.4, 40.4, 45.9 |
+| the amplifier's input and output capacitance (fF), output resistance | 93.3, 176.2, 720 Ohm | 90.5, 174.0, 759 Ohm | 97.3, 176.7, 661 Ohm |
+| the model's code and calibrated cutoff (MHz) | 32, 0.99648 | 29, 1.00557 | 36, 0.98614 |
+| the transistor filter at that code (MHz) | 0.99987 | 1.00945 | 0.99112 |
+| model against transistors (row model_agreement: at most 3 %, aim 1 %) | -0.34 % | -0.38 % | -0.50 % |
+
+The model finds the codes that the transistor filter's own search finds (32, 29 and 36; Results). It leaves out the
+switches' charge injection and clock feedthrough, the amplifier's curvature beyond its chord gain at +-Vcal, and the
+difference between the halves; its passband is G's (-0.25, -0.22 and -0.27 dB at 50 kHz), where the transistors read
+-0.09, -0.34 and -0.09 dB at the same codes. The switches' charge that follows the signal is the likely cause of
+both that and the model's cutoff lying 0.3 % to 0.5 % low; it was not taken apart (doc/design-notes.md, Model). The project row model_cutoff
+holds the model's own calibrated cutoff, its transistor run skipped, within the stretch row's 2 % at every corner
+(0.98614 to 1.00557 MHz); the planted fault ladder_k_taps (tests/cases/fault_ladder_k_taps.patch: the ladder's k taps
+two units in from each end, k 62/66 in place of 64/66) moves it to 0.95983 to 0.98319 MHz, and the row fails.
+
 ## Run times
 
 CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
 `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
 R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 2026-12-26) R was 391.3 s (user
 388.8 s, system 2.6 s, 6 min 31 s wall, nothing else running), 15 % more than the 339.8 s of the day before: the
-machine itself ran slower, as every run of the CI run below did against the same runs the day before.
+machine itself ran slower, as every run of that day's CI runs did against the same runs the day before.
 
-The clean-clone run of `.ci/run` of commit 418e2d7, with an empty HOME, on this machine's 8 cores (from `time`,
-2026-12-26; a build of commit da0ba17 for R ran beside it for its first two minutes): 23 min 47 s wall, 6,559 CPU-s
-(user 6,515 s, system 45 s), 16.8 R. Both configurations ran whole: signoff/amp.toml and signoff/sieve.toml ended
-SIGNOFF OPEN, with only the items of signoff/pending open, and both planted faults were caught; every figure was
-that of the run of commit eab6e4c (Results, above).
+The clean-clone run of `.ci/run` of commit 689041d (release 3, part 1: the model bench, its row, its fault), with an
+empty HOME, on this machine's 8 cores (from `time`, 2026-12-26, nothing else running): 22 min 40 s wall, 6,696
+CPU-s (user 6,647 s, system 49 s), 17.1 R, exit status 0. Both configurations ran whole: signoff/amp.toml and
+signoff/sieve.toml ended SIGNOFF OPEN, with only the items of signoff/pending open, and all three planted faults were
+caught; every figure of the filter's rows was that of the run of commit eab6e4c (Results, above), and the model's
+those of README, Model.
 
-CPU by bench (each run's deck and log time stamps; each ngspice run is one thread and at most eight ran at a time
-on the eight cores, so a run's wall time is its CPU time):
+CPU by bench (each run's deck and log time stamps, or a command's first and last files; each ngspice run is one
+thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time):
 
-| Bench | Runs | CPU a run, 418e2d7 | CPU, 418e2d7 | R | CPU, da0ba17 (2026-12-25) | R |
-|---|---|---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 240 to 294 s | 4,790 s | 12.2 | 6,009 s | 17.7 |
-| response at tt on the planted C6 fault | 1 | 260 s | 260 s | 0.7 | 337 s | 1.0 |
-| thd (tt; reltol 1e-4 in both) | 1 | 554 s | 554 s | 1.4 | 480 s | 1.4 |
-| slow_ramp (tt, ff_hot) | 2 | 214 to 217 s | 431 s | 1.1 | 574 s | 1.7 |
-| untrimmed (three corners) | 3 | 104 to 110 s | 319 s | 0.8 | 389 s | 1.1 |
-| amp_gain, the gains alone, for trim_monotonic (three corners) | 3 | 30 to 36 s | 101 s | 0.3 | | |
-| the rest: build, tests, startup, noise, logic, amp_cm, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 104 s | 0.3 | 88 s | 0.3 |
-| Total | | | 6,559 s | 16.8 | 7,877 s | 23.2 |
+| Bench | Runs | CPU a run | CPU | R |
+|---|---|---|---|---|
+| response: three corners, nominal and five mismatch samples each | 18 | 240 to 269 s | 4,631 s | 11.8 |
+| response at tt on the planted C6 fault | 1 | 250 s | 250 s | 0.6 |
+| thd (tt; reltol 1e-4) | 1 | 505 s | 505 s | 1.3 |
+| slow_ramp (tt, ff_hot) | 2 | 202 to 209 s | 411 s | 1.1 |
+| untrimmed (three corners) | 3 | 98 to 110 s | 312 s | 0.8 |
+| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on the planted ladder fault | 3 + 3 + 3 | 108 to 118 s; 9 to 11 s | 395 s | 1.0 |
+| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 26 to 36 s; 4 to 5 s | 106 s | 0.3 |
+| the rest: build, tests, startup, noise, logic, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 86 s | 0.2 |
+| Total | | | 6,696 s | 17.1 |
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
-control. doc/design-notes.md, CI cost in R, has the runs that chose it and what else was tried.
+control. doc/design-notes.md, CI cost in R, has the runs that chose it, what else was tried, and the earlier runs.
 
-Release 3 will add, by estimate: the model bench at three corners (block runs of the amplifier, the ladder and the
-network, the model in Icarus, and one transistor run at the found code, about as long as an untrimmed run: 1.3 to
-2.2 R), its planted fault (the same again if its row runs at three corners, 0.5 to 0.8 R if it is aimed at one
-corner), the flow (OpenROAD on a block of about a hundred cells, 0.4 to 0.7 R) and the logic bench (under 0.1 R):
-2 to 5 R, which would take the whole brief to about 19 to 22 R against 16. The CPU total stands in signoff/pending
-(ci_cpu) until it holds the budget. Earlier runs, in CPU-seconds of their own day, are in doc/design-notes.md, CI
-cost in R.
+The rest of release 3 will add, by estimate: the flow (OpenROAD on a block of about a hundred cells, 0.4 to 0.7 R)
+and the logic bench with its fault (under 0.1 R): about 17.6 to 17.9 R against 16. The CPU total stands in
+signoff/pending (ci_cpu) until it holds the budget.
 
 ## Files
 
@@ -218,26 +259,26 @@ cost in R.
 | `xschem/` | Leaf cells (sieve_amp_trim with its unit array sieve_trim_array, sieve_bias, sieve_tg, sieve_clk, sieve_ref, sieve_latch). The .sch files are the source and are edited as xschem files, each device's reason as text beside it. sieve_amp_trim is drawn with wires and is the layout's LVS reference; its unit array is typed out by xschem/trim_array.py (a regular array), committed beside its output. sieve_tg was written by hand in xschem's format; the other four were first typed out by converters that have since been removed (review case R16), and they place net labels on device pins rather than wires |
 | `spice/` | Hand-written levels above the leaves: sieve_net, sieve_gain, sieve_core, sieve, and sieve_logic (the search in d_cosim behind kit standard cells) |
 | `rtl/` | sieve_cal.sv, the calibration search |
-| `benches/` | ngspice decks: the filter benches behind the rows and one bench for each block |
+| `benches/` | ngspice decks: the filter benches behind the rows, one bench for each block, and model_check.sp, the transistor run of the bench `model` |
 | `measure/` | Python scripts that turn the benches' records into figures |
-| `tests/` | pytest tests of the measurement scripts and of layout/merge_parallel.py, a test that each planted patch says it is a test bug and still applies, the logic testbench, and test inputs in `tests/cases/` (the two planted faults and three planted bench bugs, as patches) |
-| `signoff/` | `sieve.toml` (the filter: benches, cells, its planted circuit fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
+| `model/` | The real-number model: `sieve_model.sv` (the network's charge equations with rtl/sieve_cal.sv), `sieve_model_tb.sv` (its calibration and pulse), the block decks `ladder_block.sp`, `amp_block.sp` and `net_block.sp`, and `model_bench.py`, the bench `model` (block runs, parameters, the model, the transistor filter at its code) |
+| `tests/` | pytest tests of the measurement scripts, of the model and its bench (tests/test_model.py: the model against the network's charge equations solved apart, its search, a garbled input) and of layout/merge_parallel.py, a test that each planted patch says it is a test bug and still applies, the logic testbench, and test inputs in `tests/cases/` (the three planted faults and three planted bench bugs, as patches) |
+| `signoff/` | `sieve.toml` (the filter: benches, cells, its two planted circuit faults), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
 | `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `trim_map.py` and its output `trim_map.tcl`, the trim array's map; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
 | `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
 
 ## Status
 
-Release 2, part 3: the whole-filter runs at reltol 4e-4 cost about a quarter less CPU in CI (17.5 R against 23.2 R
-the same day, over the 13 R asked: signoff/pending, ci_cpu) with the same codes (one sample one code off) and fc
-within 0.05 % at the same code; the benches check that each analysis ran (review cases R24 and
-R27), reach the kit's cells through signoff (R25), and set the signal's and the reference's CM apart (R21,
-`make cm-apart`). Release 2, part 2 drew the amplifier with its trim DAC in Magic, clean in the kit's DRC and in
-LVS; every whole-filter run simulates it extracted, at the three corners with five mismatch samples each; two
-planted faults (a switch left off its tail line in the layout, C6 on VSS in the network) are caught. The crossings
-of the specification's ranges (doc/design-notes.md, Crossings) were run on the schematic of release 2, part 1. What
-is not met or not built yet stands in `signoff/pending`, which CI prints before the sign-off verdicts: the block's
-own row across the input CM window, the trim range with the amplifier's offset (not yet run), the trim's largest
-step with mismatch, two budgets at the ff_hot_low crossing, the CI's CPU total in R, the real-number model, the
-self-checking bench around it, the logic through the OpenROAD flow, the two faults that come with them, and the
-datasheet.
+Release 3, part 1: the real-number model (README, Model) takes its parameters from block runs at each corner and
+agrees with the transistor filter on the calibrated cutoff within 0.5 % at tt, ss_cold and ff_hot (row
+model_agreement, limit 3 %); the planted fault ladder_k_taps moves the model's cutoff through its block runs and row
+model_cutoff catches it. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 95 to 99 dB in the
+nominal runs), made the level shifters four fingers, and added the SAT row; release 2, part 3 brought the whole-filter
+runs to reltol 4e-4 and mended the benches (review cases R21, R24, R25, R27). Release 2, part 2 drew the amplifier
+with its trim DAC in Magic, clean in the kit's DRC and in LVS; every whole-filter run simulates it extracted, at the
+three corners with five mismatch samples each. What is not met or not built yet stands in `signoff/pending`, which CI
+prints before the sign-off verdicts: the block's own row across the input CM window, the trim range with the
+amplifier's and the latch's offsets, the trim's largest step with mismatch, two budgets at the ff_hot_low crossing,
+the CI's CPU total in R, the self-checking bench around the model, the logic through the OpenROAD flow, the logic's
+fault, and the datasheet.

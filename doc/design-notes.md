@@ -749,6 +749,40 @@ states it; a user who needs fc within 2 % keeps the two CMs within about 30 mV o
 The same four runs at reltol 5e-4 (commit 4555d51's tree) read 0.99334, 1.0223, 0.98488 and 1.0024 MHz with the
 same codes.
 
+## Model (release 3)
+
+The bench `model` (README, Model) runs the block runs, the model and the transistor filter at the model's code.
+`signoff sim signoff/sieve.toml model --corner C --samples 0` on the tree of commit 2624178: the model found codes
+32, 29 and 36 at tt, ss_cold and ff_hot, as the transistors' own search does, and its calibrated cutoff lies 0.34 %,
+0.38 % and 0.50 % below the transistor filter's at the same code (row model_agreement, limit 3 %, aim 1 %). Each
+run took 103 to 105 CPU-s, of which the block runs and the model take about 9 s and the transistor run the rest.
+
+**Symptom.** The model's passband is G's: -0.249, -0.224 and -0.266 dB at 50 kHz, where the transistors at the same
+codes read -0.093, -0.336 and -0.085 dB; the model's cutoff lies 0.3 % to 0.5 % low at all three corners. **Cause.**
+Not taken apart. The network's charge equations give a DC gain of exactly G, so what the transistors add is outside
+them: most likely the switches' channel charge, the part of it that follows the signal (the TGs' PMOS, 12/0.13 um,
+carries most of it at 0.75 V, and its share changes with the corner's thresholds), which scales the sampled input
+and the charge that each node keeps. **Fix.** None: the cutoff agrees within the aim. A charge-injection term, from
+a block run of one switch opening on a node, would be the next term of the model if the long records need the
+passband.
+
+**Symptom.** The first transistor run at code 32 (tt) read 1.0121 MHz, 1.2 % above the 0.99986 MHz that the
+untrimmed bench reads at the same code in every CI run since commit 1ba06d1; the untrimmed bench in the same working
+tree read 1.0121 MHz too. **Cause.** The working tree's build/ held the netlists of an older amplifier (the level
+shifters as single 3.2/0.3 um devices with 73.4 um loads): make rebuilds by time stamps, and the schematic had come
+back older than its netlist. **Fix.** build/ emptied and rebuilt (`make build`); the same run then read 0.99987 MHz.
+Figures for the documents come from clean builds; CI always builds a clean clone.
+
+**Symptom.** The first amplifier block run printed rout_amp and cout_amp with no number, and errors in its log.
+**Cause.** ngspice's `let const.name = ...` assigns into an existing vector of
+another plot but makes no new one; the later `let` of the figure then failed, and `echo "... $&rout"` printed an
+empty value. **Fix.** The vectors are made in the const plot first (`let yout = vector(2)`), and the bench refuses a
+figure printed without a number and any run whose log holds an ngspice error (tests/test_model.py).
+
+**Symptom.** The network's ac runs printed "singular matrix: check nodes xref.r38 and xref.r52" while the ladder
+stood in the same deck (as ref_ladder's ac runs do). **Cause.** Not taken apart: the kit's rppd ladder nodes in an ac
+analysis. **Fix.** The ladder has its own block run, operating points only, where no such warning appears.
+
 ## CI cost in R (review case R22)
 
 Symptom: a clean-clone CI run of commit da0ba17 on another machine of this kind took 17,443 CPU-s, about 22 R,
@@ -835,6 +869,12 @@ each other, CPU from `rusage` and `time`):
   run is 16.8 R (README, Run times).
 - The clean-clone CI run of commit e12cb5e (documents and signoff/pending changed since 418e2d7), the same day, took
   23 min 8 s and 6,554 CPU-s (user 6,510 s, system 44 s), 16.7 R, both configurations SIGNOFF OPEN, exit status 0.
+- The clean-clone CI run of commit 689041d (release 3, part 1: the model bench at three corners, the model alone at
+  three corners for model_cutoff and again on the planted ladder fault), the same day, took 22 min 40 s and 6,696
+  CPU-s (user 6,647 s, system 49 s), 17.1 R, both configurations SIGNOFF OPEN, exit status 0: response 240 to 269 s a
+  run (4,631 s for 18), the C6 fault 250 s, THD 505 s, slow_ramp 411 s, untrimmed 312 s, the model's nine runs 395 s
+  (108 to 118 s with the transistor run, 9 to 11 s without), amp_gain and amp_cm 106 s. The model added 1.0 R, less
+  than the 1.3 to 2.2 R estimated, since its row and its fault run the model without the transistors.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
