@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model logic-test flow routed-test \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -73,7 +73,7 @@ build/rtl/sieve_cal.vvp: rtl/sieve_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-test: build pytest rtl-test signoff
+test: build pytest rtl-test logic-test signoff
 
 pytest:
 	python3 -m pytest -v tests
@@ -84,6 +84,38 @@ rtl-test: build/rtl/sieve_cal_tb.vvp
 build/rtl/sieve_cal_tb.vvp: rtl/sieve_cal.sv tests/rtl/sieve_cal_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# the same testbench around the real-number model, whose network, amplifier and latch decide (WITH_MODEL): the
+# architecture's ideal capacitors, an ideal amplifier and Vcal = 0.2 V; the testbench writes the gains over the
+# gain file's, which is made here (code, G, chord gain, offset a line)
+LOGIC_MODEL_ARGS := +c1=0.33e-12 +c2=0.15e-12 +c3=0.33e-12 +c4=1.0e-12 +c5=0.05e-12 +c6=2.5e-12 \
+	+cp1=0 +cp2=0 +cp3=0 +cp4=0 +cpo=0 +cin_amp=0 +cout_amp=0 +rout_amp=1e-3 +c_next=0.5e-12 \
+	+k=0.96969697 +tap=1 +vos_latch=0 +gains=build/rtl/logic_gains.txt
+
+logic-test: build/rtl/sieve_logic_tb.vvp build/rtl/logic_gains.txt
+	vvp -n build/rtl/sieve_logic_tb.vvp $(LOGIC_MODEL_ARGS)
+
+build/rtl/sieve_logic_tb.vvp: rtl/sieve_cal.sv model/sieve_model.sv tests/rtl/sieve_cal_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -DWITH_MODEL -o $@ $^
+
+# the calibration logic through the kit's OpenROAD flow (flow/flow.py; work in build/flow), and the routed netlist
+# in Icarus with the kit's cell models: the reset checks and one search of the RTL testbench (+short)
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+ROUTED_V := build/flow/results/ihp-sg13g2/sieve_cal/base/6_final.v
+
+flow:
+	python3 flow/flow.py
+
+routed-test:
+	@test -f $(ROUTED_V) || { echo "run make flow first"; exit 1; }
+	iverilog -g2012 -o build/rtl/sieve_routed_tb.vvp $(ROUTED_V) $(STDCELL_V)/sg13g2_stdcell.v \
+	  $(STDCELL_V)/sg13g2_udp.v tests/rtl/sieve_cal_tb.sv
+	vvp -n build/rtl/sieve_routed_tb.vvp +short
+
+build/rtl/logic_gains.txt:
+	@mkdir -p build/rtl
+	for code in $$(seq 0 63); do echo "$$code 1 1 0"; done > $@
 
 # every configuration in signoff/ runs whole; the target fails if any of them fails
 signoff: build

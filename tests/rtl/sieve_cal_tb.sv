@@ -1,4 +1,10 @@
 // Calibration search testbench
+// Built two ways. As it stands, around the RTL alone, with a behavioural latch that compares a linear gain with its
+// target (make rtl-test, logic.rtl_failures). With WITH_MODEL defined, around the real-number model
+// (model/sieve_model.sv), which holds the RTL: the model's network, amplifier and latch decide, the target enters as
+// the amplifier's chord gain over the codes and the offset as the latch's (make logic-test, logic.failures and
+// logic.unknown_outputs). Either way it checks the search for targets across the trim range, offsets of both signs,
+// targets beyond the range (SAT), reset during a search and the override cases of review case R13.
 `timescale 1ns/1ps
 
 module sieve_cal_tb;
@@ -28,11 +34,6 @@ module sieve_cal_tb;
   real target_code = 32.0;
   real offset_volts = 0.0;
 
-  sieve_cal dut (
-    .clk(clk), .rstn(rstn), .trim_ovr(trim_ovr), .trim_in(trim_in), .cmp(cmp),
-    .trim(trim), .cal(cal), .pol(pol), .strobe_en(strobe_en), .done(done), .sat(sat)
-  );
-
   // Clock: rises with PHI1
   // The first edge comes after the reset checks at 1 to 2 ns, so only the
   // asynchronous reset can set the outputs there.
@@ -42,6 +43,42 @@ module sieve_cal_tb;
     #(PHASE_HIGH);
     clk = 1'b0;
   end
+
+`ifdef WITH_MODEL
+  // The model with the RTL in it. PHI2 is high from 1.0 ns after PHI1 falls for 11.5 ns. Its reference gives
+  // Vcal = 0.2 V (tap 1, set by the make target), so the chord gain rises by LSB_VOLTS / 0.2 V a code and equals k
+  // at the target; the offset is the latch's. Its parameters come from the make target as plusargs; the gains are
+  // written here, over the gain file's.
+  localparam real MODEL_VCAL = 0.2;
+  logic phi2 = 1'b0;
+  real  inp = 0.75, inn = 0.75, vrefp = 0.85, vrefn = 0.65, outp, outn;
+
+  sieve_model dut (
+    .phi1(clk), .phi2(phi2), .rstn(rstn), .trim_ovr(trim_ovr), .trim_in(trim_in), .inp(inp), .inn(inn),
+    .vrefp(vrefp), .vrefn(vrefn), .outp(outp), .outn(outn), .done(done), .sat(sat), .trim(trim), .cal(cal),
+    .pol(pol)
+  );
+  assign strobe_en = dut.strobe_en;
+  always @(dut.cmp) cmp = dut.cmp;
+
+  always @(negedge clk) begin
+    #1.0 phi2 = 1'b1;
+    #(PHASE_HIGH) phi2 = 1'b0;
+  end
+
+  always @(target_code, offset_volts) begin
+    for (int code = 0; code < 64; code++) begin
+      dut.g_cal[code] = dut.k + LSB_VOLTS / MODEL_VCAL * (code - target_code);
+      dut.g_ss[code] = dut.g_cal[code];
+      dut.vos[code] = 0.0;
+    end
+    dut.vos_latch = offset_volts;
+  end
+`else
+  sieve_cal dut (
+    .clk(clk), .rstn(rstn), .trim_ovr(trim_ovr), .trim_in(trim_in), .cmp(cmp),
+    .trim(trim), .cal(cal), .pol(pol), .strobe_en(strobe_en), .done(done), .sat(sat)
+  );
 
   // Latch stand-in decides at the fall of PHI1
   // Its output holds between strobes and powers up unknown.
@@ -56,6 +93,7 @@ module sieve_cal_tb;
       cmp <= #(LATCH_DELAY) (difference > 0.0);
     end
   end
+`endif
 
   // Watch every cycle for unknown outputs, strobes and settling
   int         unknown_count = 0;
@@ -217,6 +255,15 @@ module sieve_cal_tb;
 
     // Search accuracy over targets and offsets
     check_accuracy(37.3, 0.0);
+
+    // +short: the reset checks and one search alone (the routed netlist's run, make routed-test)
+    if ($test$plusargs("short")) begin
+      $display("routed_unknown_outputs = %0d", unknown_after_reset);
+      $display("routed_failures = %0d", failed);
+      $display("%0d passed, %0d failed", passed, failed);
+      if (failed != 0) $fatal(1);
+      $finish(0);
+    end
     check_accuracy(37.3, 2.3);
     check_accuracy(37.3, -3.7);
     check_accuracy(6.4, 4.6);
@@ -316,8 +363,13 @@ module sieve_cal_tb;
     check(distance(trim, 20.2) <= 1.0 && sat === 1'b0,
           $sformatf("search after reset: trim %0d, ideal 20, sat=%b", trim, sat));
 
+`ifdef WITH_MODEL
     $display("unknown_outputs = %0d", unknown_after_reset);
+    $display("failures = %0d", failed);
+`else
+    $display("rtl_unknown_outputs = %0d", unknown_after_reset);
     $display("rtl_failures = %0d", failed);
+`endif
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
     $finish(0);

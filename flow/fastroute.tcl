@@ -1,0 +1,4 @@
+# Global routing with 30 % of each layer's capacity held back (the platform holds back 5 %), which with the tracks
+# of make_tracks.tcl took routing to a third of its time (signoff help closing)
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
