@@ -45,6 +45,8 @@ def metric(path, name):
 
 def drc_items(report):
     """The items of a KLayout report database, by category."""
+    if not Path(report).is_file():
+        raise FlowError(f"no DRC report {report}")
     text = Path(report).read_text()
     if "<report-database>" not in text:
         raise FlowError(f"{report} is not a KLayout report database")
