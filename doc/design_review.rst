@@ -112,9 +112,10 @@ bench at one corner on the tree of the commit that made the change.
      - medium
      - Lowering TRIM_OVR after an override start leaves an untrimmed filter with DONE high
      - When TRIM_OVR falls, DONE clears and a full search starts; an override raised in a search aborts it
-     - row logic_rtl (logic.rtl_failures = 0): the RTL testbench releases the override after an override start and
-       raises and lowers it during a search
-     - Closed in the RTL testbench; the self-checking bench around the model (release 3) is to repeat it
+     - rows logic_rtl and logic_bench (logic.rtl_failures = 0, logic.failures = 0): the testbench releases the
+       override after an override start and raises and lowers it during a search, around the RTL alone and around
+       the real-number model (tests/rtl/sieve_cal_tb.sv built WITH_MODEL)
+     - Closed in both benches (signoff sim of bench logic, commit 34ff6c8)
    * - R14
      - high
      - The input CM window is +-5 mV: at ss_cold the tails and trim units keep their 0.1 V margin only from 0.745 to

@@ -47,8 +47,11 @@ runs them with the calibration logic in Icarus, at the corner's process, supply 
 | Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9970 | | 0.9883 | |
 | Model against transistors, calibrated cutoff (%, bench model; README, Model) | at most 3 | 0.34 | 0.38 | 0.50 | |
 | The model's calibrated cutoff (MHz, the project's row model_cutoff) | 0.98 to 1.02 | 0.99648 | 1.00557 | 0.98614 | |
-| Logic: unknown outputs after reset (Icarus) | 0 | 0 | | | |
+| Logic: failed checks of the self-checking bench around the model (Icarus) | 0 | 0 | | | |
+| Logic: unknown outputs after reset (Icarus, around the model) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
+| Logic through the kit's OpenROAD flow: routing, DRC and antenna violations | 0 | 0 | | | |
+| Worst setup and hold slack at the kit's slow and fast corners, 5 % derates (ns) | at least 0 | 7.416, 0.118 | | | |
 
 The trim codes found were 31 to 33 at tt, 28 to 31 at ss_cold and 35 to 37 at ff_hot (32, 29 and 36 in the nominal
 runs), and SAT stayed low in all 18 (row search_in_range, review case R26). The bias reaches 0.1 % of its final
@@ -89,6 +92,10 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | `make trim-map` | Writes layout/trim_map.tcl, the trim array's map, from layout/trim_map.py (committed with its output) |
 | `make crossings` | Each block's shortest bench once at ss_cold and at the three crossings of `crossings/crossings.toml`; outside CI |
 | `make cm-apart` | Review case R21: the response bench, nominal, at ss_cold and ff_hot with the signal's CM and the reference's at opposite ends of the window, both ways (four whole-filter runs; doc/design-notes.md, Signal and reference CM apart); outside CI |
+| `make model CORNER=ss_cold` | The bench model at one corner: block runs, the model, and the transistor filter at the model's code (README, Model) |
+| `make rtl-test`, `make logic-test` | The calibration logic's testbench (tests/rtl/sieve_cal_tb.sv) around the RTL with a behavioural latch, and around the real-number model; each prints its failed checks and unknown outputs after reset |
+| `make flow` | The calibration logic through the kit's OpenROAD flow (flow/flow.py, work in build/flow): its violations and worst slacks (Calibration logic, below) |
+| `make routed-test` | After `make flow`: the routed netlist in Icarus with the kit's cell models, the testbench's reset checks and one search |
 | `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
 
 ## Ports
@@ -214,6 +221,36 @@ holds the model's own calibrated cutoff, its transistor run skipped, within the 
 (0.98614 to 1.00557 MHz); the planted fault ladder_k_taps (tests/cases/fault_ladder_k_taps.patch: the ladder's k taps
 two units in from each end, k 62/66 in place of 64/66) moves it to 0.95983 to 0.98319 MHz, and the row fails.
 
+## Calibration logic
+
+rtl/sieve_cal.sv is the search (Calibration, above). One testbench, tests/rtl/sieve_cal_tb.sv, checks it for
+targets across the trim range, offsets of both signs, targets beyond the range (SAT, and the code it ends on), reset
+in the middle of a search, and the override cases of review case R13, 154 checks in all, and counts unknown output
+bits after reset. Built as it stands it runs around the RTL with a behavioural latch (`make rtl-test`, row
+logic_rtl); built WITH_MODEL it runs around the real-number model, whose network, amplifier and latch decide, with
+the target set as the amplifier's chord gain over the codes and the offset as the latch's (`make logic-test`, rows
+logic_bench and logic_reset). Both read 0 failed checks and 0 unknown outputs (bench logic, signoff sim on the tree of
+commit 34ff6c8). The planted fault pass_b_not_inverted (tests/cases/fault_pass_b_not_inverted.patch: pass B takes the
+latch's decision uninverted) fails 31 checks of each, among them SAT raised and codes 18 to 33 where 37 or 6 are
+right.
+
+The bench flow (flow/flow.py) takes the RTL through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2;
+flow/config.mk, flow/sieve_cal.sdc) at the 25.0 ns clock with the kit's slow and fast corners (CORNERS = slow fast)
+and 5 % derates, early and late, routed on one thread, then runs the platform's KLayout DRC deck on its GDS. On the
+tree of commit 34ff6c8: 320 cells on a 13,173 um2 core, 0 routing DRC errors, 0 antenna violations, 0 DRC items,
+worst setup slack 7.416 ns and worst hold slack 0.118 ns over the two corners (OpenSTA on the flow's extracted
+parasitics). The deck's density rules (global and 800 um window densities of Activ, GatPoly, Metal1 to Metal5 and
+TopMetal) count the block as a whole chip; they are the chip's, met by its fill, so the DRC that gates runs with the
+deck's own switch densityRules=false, and the 15 density items are printed beside it (flow.density_items). Routing
+tracks on the cells' grid (flow/make_tracks.tcl) and 30 % of each layer held back in global routing
+(flow/fastroute.tcl) took the run from 238 to about 105 CPU-s. The constraints: cmp arrives 11.5 to 15 ns after the
+clock's rise (the latch decides at PHI1's fall within 3 ns), strobe_en must be there 14.5 ns before the next rise
+(the strobe gate at PHI1's fall, less 1 ns), the other inputs are held or synchronised, the trim bits and flags have
+5 ns. The routed netlist (6_final.v) with the kit's cell models still does the search: `make routed-test` runs the
+testbench's reset checks and one search on it in Icarus, 9 checks, 0 failed, 0 unknown outputs after reset, code 38
+for a target of 37.3 as the RTL gives (tree of commit 34ff6c8). Icarus warns that it does not support the cell
+models' `ifnone` edge-sensitive timing paths, so that run is functional, without the cells' delays.
+
 ## Run times
 
 CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
@@ -259,26 +296,28 @@ signoff/pending (ci_cpu) until it holds the budget.
 | `xschem/` | Leaf cells (sieve_amp_trim with its unit array sieve_trim_array, sieve_bias, sieve_tg, sieve_clk, sieve_ref, sieve_latch). The .sch files are the source and are edited as xschem files, each device's reason as text beside it. sieve_amp_trim is drawn with wires and is the layout's LVS reference; its unit array is typed out by xschem/trim_array.py (a regular array), committed beside its output. sieve_tg was written by hand in xschem's format; the other four were first typed out by converters that have since been removed (review case R16), and they place net labels on device pins rather than wires |
 | `spice/` | Hand-written levels above the leaves: sieve_net, sieve_gain, sieve_core, sieve, and sieve_logic (the search in d_cosim behind kit standard cells) |
 | `rtl/` | sieve_cal.sv, the calibration search |
+| `flow/` | `flow.py`, the bench flow (the kit's OpenROAD flow on rtl/sieve_cal.sv, then the kit's DRC deck), with its `config.mk`, the constraints `sieve_cal.sdc`, and the routing tracks and global-routing capacity (`make_tracks.tcl`, `fastroute.tcl`) |
 | `benches/` | ngspice decks: the filter benches behind the rows, one bench for each block, and model_check.sp, the transistor run of the bench `model` |
 | `measure/` | Python scripts that turn the benches' records into figures |
 | `model/` | The real-number model: `sieve_model.sv` (the network's charge equations with rtl/sieve_cal.sv), `sieve_model_tb.sv` (its calibration and pulse), the block decks `ladder_block.sp`, `amp_block.sp` and `net_block.sp`, and `model_bench.py`, the bench `model` (block runs, parameters, the model, the transistor filter at its code) |
-| `tests/` | pytest tests of the measurement scripts, of the model and its bench (tests/test_model.py: the model against the network's charge equations solved apart, its search, a garbled input) and of layout/merge_parallel.py, a test that each planted patch says it is a test bug and still applies, the logic testbench, and test inputs in `tests/cases/` (the three planted faults and three planted bench bugs, as patches) |
-| `signoff/` | `sieve.toml` (the filter: benches, cells, its two planted circuit faults), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
+| `tests/` | pytest tests of the measurement scripts, of the model and its bench (tests/test_model.py: the model against the network's charge equations solved apart, its search, a garbled input) and of layout/merge_parallel.py, of flow/flow.py's readers (tests/test_flow.py), a test that each planted patch says it is a test bug and still applies, the logic testbench (tests/rtl/sieve_cal_tb.sv, around the RTL and around the model), and test inputs in `tests/cases/` (the four planted faults and three planted bench bugs, as patches, and a DRC report for the flow's reader) |
+| `signoff/` | `sieve.toml` (the filter: benches, cells, its two planted circuit faults and its planted logic fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
 | `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `trim_map.py` and its output `trim_map.tcl`, the trim array's map; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
 | `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
 
 ## Status
 
-Release 3, part 1: the real-number model (README, Model) takes its parameters from block runs at each corner and
-agrees with the transistor filter on the calibrated cutoff within 0.5 % at tt, ss_cold and ff_hot (row
-model_agreement, limit 3 %); the planted fault ladder_k_taps moves the model's cutoff through its block runs and row
-model_cutoff catches it. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 95 to 99 dB in the
-nominal runs), made the level shifters four fingers, and added the SAT row; release 2, part 3 brought the whole-filter
-runs to reltol 4e-4 and mended the benches (review cases R21, R24, R25, R27). Release 2, part 2 drew the amplifier
-with its trim DAC in Magic, clean in the kit's DRC and in LVS; every whole-filter run simulates it extracted, at the
-three corners with five mismatch samples each. What is not met or not built yet stands in `signoff/pending`, which CI
+Release 3, parts 1 and 2: the real-number model (README, Model) takes its parameters from block runs at each corner
+and agrees with the transistor filter on the calibrated cutoff within 0.5 % at tt, ss_cold and ff_hot (row
+model_agreement, limit 3 %); the calibration logic's testbench runs around the model as well as the RTL, and the
+logic goes through the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners
+(Calibration logic); the planted faults ladder_k_taps and pass_b_not_inverted are caught by rows model_cutoff and
+logic_bench. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 95 to 99 dB in the nominal
+runs), made the level shifters four fingers, and added the SAT row; release 2, part 3 brought the whole-filter runs to
+reltol 4e-4 and mended the benches (review cases R21, R24, R25, R27). Release 2, part 2 drew the amplifier with its
+trim DAC in Magic, clean in the kit's DRC and in LVS; every whole-filter run simulates it extracted, at the three
+corners with five mismatch samples each. What is not met or not built yet stands in `signoff/pending`, which CI
 prints before the sign-off verdicts: the block's own row across the input CM window, the trim range with the
 amplifier's and the latch's offsets, the trim's largest step with mismatch, two budgets at the ff_hot_low crossing,
-the CI's CPU total in R, the self-checking bench around the model, the logic through the OpenROAD flow, the logic's
-fault, and the datasheet.
+the CI's CPU total in R, and the datasheet with the model's long records.

@@ -783,6 +783,32 @@ figure printed without a number and any run whose log holds an ngspice error (te
 stood in the same deck (as ref_ladder's ac runs do). **Cause.** Not taken apart: the kit's rppd ladder nodes in an ac
 analysis. **Fix.** The ladder has its own block run, operating points only, where no such warning appears.
 
+## Calibration logic: the flow and the bench around the model (release 3)
+
+**Symptom.** The first run of the kit's OpenROAD flow on rtl/sieve_cal.sv (flow/config.mk as committed but for the
+tracks) took 238 CPU-s, 138 s of it in detailed routing, for 320 cells. **Cause.** The platform's routing tracks miss
+the cells' grid (signoff help closing). **Fix.** Tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5
+(flow/make_tracks.tcl) and 30 % of each layer held back in global routing (flow/fastroute.tcl): detailed routing 53 s,
+the whole flow with its DRC about 105 CPU-s, with the same 0 errors and slacks within 0.01 ns.
+
+**Symptom.** The platform's KLayout deck found 15 items on the routed block, one for each density rule (global
+densities of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the 800 x 800 um window coverages); with
+the flow's own density fill (USE_FILL = 1) 12 were left. **Cause.** The rules hold a whole chip's density, and a
+150 um block without the chip's fill and top metal cannot meet them alone. **Fix.** The gating DRC runs with the
+deck's own switch densityRules=false, which keeps every other rule; the density items are counted in a second run and
+printed beside it (flow.density_items, 15), for the chip's integrator. No fill is placed in the block.
+
+**Symptom.** With the planted fault pass_b_not_inverted, the bench logic gave no value: the testbench ended with
+$fatal on its first failed check, make stopped before the bench around the model, and signoff read the command's exit
+status, not a count. **Cause.** The testbench treated a failed check as a failed simulation. **Fix.** It prints its
+failed checks (rtl_failures, failures) and unknown outputs and ends normally; only a simulation that can't run ends
+with an error, and the rows logic_rtl, logic_bench and logic_reset judge the counts. With the fault both benches
+print 31 failed checks. `make routed-test` keeps its own $fatal, since no row reads it.
+
+**Symptom.** Icarus compiles the kit's cell models (sg13g2_stdcell.v) for the routed netlist with "sorry: ifnone
+with an edge-sensitive path is not supported". **Cause.** Icarus leaves out those specify paths. **Fix.** None: the
+routed netlist's run (`make routed-test`) is functional, without the cells' delays, which the flow's timing covers.
+
 ## CI cost in R (review case R22)
 
 Symptom: a clean-clone CI run of commit da0ba17 on another machine of this kind took 17,443 CPU-s, about 22 R,
