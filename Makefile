@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model logic-test flow routed-test \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model logic-test flow routed-test model-drift model-thd model-draws \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -98,6 +98,19 @@ logic-test: build/rtl/sieve_logic_tb.vvp build/rtl/logic_gains.txt
 build/rtl/sieve_logic_tb.vvp: rtl/sieve_cal.sv model/sieve_model.sv tests/rtl/sieve_cal_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DWITH_MODEL -o $@ $^
+
+# records too long for CI, on the model (model/records.py): the cutoff's drift after a calibration over supply and
+# temperature (review case R10), THD against amplitude at three corners, and the calibration over 1,000 draws of the
+# amplifier's and the latch's mismatch at ss_cold and ff_hot (after make amp-mismatch, whose latch runs it takes)
+model-drift: build
+	python3 model/records.py drift build/model-drift
+
+model-thd: build
+	python3 model/records.py thd build/model-thd
+
+model-draws: build
+	@test -d $(AMP_MISMATCH)/latch_decide || { echo "run make amp-mismatch first"; exit 1; }
+	python3 model/records.py draws build/model-draws --latch $(AMP_MISMATCH)/latch_decide
 
 # the calibration logic through the kit's OpenROAD flow (flow/flow.py; work in build/flow), and the routed netlist
 # in Icarus with the kit's cell models: the reset checks and one search of the RTL testbench (+short)

@@ -1,8 +1,9 @@
 * model block run: the amplifier with its trim and bias, for G(code), its input and output capacitance and its offset
 * model/model_bench.py puts the corner's header and netlist (the drawn amplifier extracted) ahead of this text. The
 * reference's levels at the amplifier's inputs in calibration (VCALP, VCALN) come from the ladder's block run: the
-* bench sets vcalp and vcaln ahead of this text.
+* bench sets vcalp and vcaln ahead of this text, and curve_code (-1 for the runs at every code).
 .param vcm=0.75
+.csparam curve_run={curve_code}
 .csparam level_vdd={vdd}
 .csparam level_vcm={vcm}
 .csparam level_vcalp={vcalp}
@@ -59,6 +60,41 @@ set failed = 0
 setplot const
 let w1m = 2 * pi * 1e6
 let w10m = 2 * pi * 10e6
+
+* with curve_code set (0 to 63), only the output against the differential input at that code, -0.5 to +0.5 V in
+* 12.5 mV steps about the reference's CM: the curve that the model's THD record takes
+if curve_run > -1
+  foreach bit 0 1 2 3 4 5
+    let vbit = level_vdd * (floor(curve_run / 2^$bit) - 2 * floor(curve_run / 2^($bit + 1)))
+    alter vt{$bit} dc = $&vbit
+  end
+  let index = 0
+  while index < 81
+    let vd = 0.0125 * index - 0.5
+    let vp = level_vcm + vd / 2
+    let vn = level_vcm - vd / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    set before = $curplot
+    op
+    strcmp stale $curplot $before
+    let probe_n = length(v(outp))
+    set probe = "n$&probe_n"
+    strcmp nodata $probe "n"
+    if $stale = 0 or $nodata = 0
+      let count = $failed + 1
+      set failed = $&count
+      echo "amp_block: the operating point at $&vd V did not run"
+    end
+    let vo = v(outp) - v(outn)
+    echo "curve_in_$&index = $&vd"
+    echo "curve_out_$&index = $&vo"
+    setplot const
+    let index = index + 1
+  end
+  echo "failed_analyses = $failed"
+  quit
+end
 
 * at every code: G, the small-signal differential gain at 1 kHz with the inputs at the reference's CM, and the chord
 * gain with the inputs at +Vcal and at -Vcal (the calibration's levels), whose even part is the output offset

@@ -10,6 +10,10 @@ SIGNOFF_NETLIST set. The steps, each in SIGNOFF_DIR:
 2. The parameters (model_params.txt, model_gains.txt), and the model (model/sieve_model.sv with rtl/sieve_cal.sv,
    Icarus) through its calibration and a pulse (model_record.txt).
 3. The model's cutoff by the response bench's own code (measure/response.py).
+   With SIGNOFF_CODE set, the model skips its search and runs at that code (TRIM_OVR high), for the records of the
+   cutoff's drift after a calibration. With SIGNOFF_THD = 1 it then takes the amplifier's curve at its code
+   (model/amp_block.sp with curve_code) and runs a 200 kHz sine at 100 to 800 mVpp through the model: THD against
+   amplitude.
 4. Unless SIGNOFF_TRANSISTORS is 0: the transistor filter with TRIM_OVR high and TRIM_IN at the model's code
    (benches/model_check.sp), and its cutoff by the same code; fc_err_pct is the difference of the two.
 Any failed simulation, missing figure or unreadable record ends the bench with exit status 1.
@@ -23,12 +27,18 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from measure.records import RecordError, read, report
 from measure.response import COLUMNS, cutoff, extend, measure, overshoot, pulse_response
+from measure.thd import distortion
+
+THD_AMPLITUDES_MVPP = [100, 200, 400, 600, 800]   # differential, peak to peak; full scale is 400
+CURVE_POINTS = 81                                 # -0.5 to +0.5 V, differential (800 mVpp needs +-0.41 V)
+THD_PERIODS = 4                                   # analysed: the last 800 PHI1 falls of the 1,200 of a sine run
 
 CLOCK_PERIOD = 25.0e-9
 NEXT_STAGE = 0.5e-12       # the port table's load on each output
@@ -116,7 +126,7 @@ def block_runs(folder, header, netlist):
 
     amp = spice(folder, "amp_block",
                 block_deck(header, netlist, ROOT / "model/amp_block.sp", "model: the amplifier with its trim",
-                           f".param vcalp={vcalp:.9g} vcaln={vcaln:.9g}\n"))
+                           f".param vcalp={vcalp:.9g} vcaln={vcaln:.9g} curve_code=-1\n"))
     codes = range(64)
     gains = require(amp, [f"gain_{code}" for code in codes], "amp_block")
     chords = require(amp, [f"gain_cal_{code}" for code in codes], "amp_block")
@@ -150,30 +160,86 @@ def block_runs(folder, header, netlist):
     for name in ["c1", "c2", "c3", "c4", "c5", "c6", "cin_amp", "cout_amp", "rout_amp", "k", "tap"]:
         if params[name] <= 0:
             raise BenchError(f"block runs: {name} is {params[name]:g}, not positive")
+    params["vcalp"], params["vcaln"] = vcalp, vcaln
     return params, list(zip(codes, gains, chords, offsets))
 
 
-def run_model(folder, params, gains, override=None):
-    """The model through its calibration (or the override) and a pulse; its record, one row a PHI1 fall."""
-    gain_file = folder / "model_gains.txt"
-    gain_file.write_text("".join(f"{code} {g:.9g} {gc:.9g} {vos:.9g}\n" for code, g, gc, vos in gains))
-    (folder / "model_params.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in params.items()))
-    vvp = folder / "sieve_model.vvp"
+def amp_curve(folder, header, netlist, params, code):
+    """The amplifier's output against its differential input at one code, -0.5 to +0.5 V in 12.5 mV steps, as a
+    cubic spline through the measured points: for each step, its start and the cubic's four coefficients. A
+    polynomial through the whole curve does not serve: it bends hard beyond +-0.25 V, where the output's headroom
+    ends, and a ninth-order fit still missed by 51 uV, which reads as distortion."""
+    found = spice(folder, "amp_curve",
+                  block_deck(header, netlist, ROOT / "model/amp_block.sp", "model: the amplifier's curve",
+                             f".param vcalp={params['vcalp']:.9g} vcaln={params['vcaln']:.9g} "
+                             f"curve_code={code}\n"))
+    points = range(CURVE_POINTS)
+    inputs = np.array(require(found, [f"curve_in_{n}" for n in points], "amp_curve"))
+    outputs = np.array(require(found, [f"curve_out_{n}" for n in points], "amp_curve"))
+    return spline(inputs, outputs)
+
+
+def spline(inputs, outputs):
+    """A natural cubic spline through evenly spaced points: (first input, step, [(c0, c1, c2, c3) a step]), the
+    output in a step being c0 + c1 t + c2 t^2 + c3 t^3 with t the input less the step's start."""
+    steps = np.diff(inputs)
+    if len(inputs) < 4 or np.any(steps <= 0) or np.ptp(steps) > 1e-9 * np.mean(steps):
+        raise BenchError("the amplifier's curve is not on evenly spaced, rising inputs")
+    fit = CubicSpline(inputs, outputs, bc_type="natural")
+    segments = [tuple(fit.c[::-1, n]) for n in range(len(steps))]
+    return float(inputs[0]), float(np.mean(steps)), segments
+
+
+def compile_model(folder):
+    """The model with its testbench and the RTL, compiled by Icarus into folder."""
+    vvp = Path(folder) / "sieve_model.vvp"
     sources = [ROOT / "model/sieve_model.sv", ROOT / "model/sieve_model_tb.sv", ROOT / "rtl/sieve_cal.sv"]
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), *map(str, sources)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog exited {result.returncode}: {result.stderr.strip()[:300]}")
-    record = folder / "model_record.txt"
-    args = [f"+{name}={value:.9g}" for name, value in params.items()]
-    args += [f"+gains={gain_file}", f"+record={record}"]
+    return vvp
+
+
+def run_model(folder, params, gains, override=None, extra=(), name="model"):
+    """The model through its calibration (or the override) and a pulse (or what extra asks); its record, one row
+    a PHI1 fall. Files are named after name; the model is compiled once a folder."""
+    gain_file = folder / f"{name}_gains.txt"
+    gain_file.write_text("".join(f"{code} {g:.9g} {gc:.9g} {vos:.9g}\n" for code, g, gc, vos in gains))
+    params = {key: value for key, value in params.items() if key not in ("vcalp", "vcaln")}
+    (folder / f"{name}_params.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in params.items()))
+    vvp = folder / "sieve_model.vvp"
+    if not vvp.is_file():
+        compile_model(folder)
+    record = folder / f"{name}_record.txt"
+    args = [f"+{key}={value:.9g}" for key, value in params.items()]
+    args += [f"+gains={gain_file}", f"+record={record}", *extra]
     if override is not None:
         args.append(f"+override={override}")
     result = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True)
-    (folder / "model_run.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
     return read_model_record(record)
+
+
+def thd_record(folder, header, netlist, params, gains, code):
+    """THD of the model's output against amplitude at one code, with the amplifier's curve at that code."""
+    first, step, segments = amp_curve(folder, header, netlist, params, code)
+    curve = folder / "model_curve.txt"
+    curve.write_text(f"{len(segments)} {first:.9g} {step:.9g}\n"
+                     + "".join(" ".join(f"{c:.12g}" for c in segment) + "\n" for segment in segments))
+    results = []
+    for amplitude in THD_AMPLITUDES_MVPP:
+        table = run_model(folder, params, gains, override=code, name=f"sine_{amplitude}mvpp",
+                          extra=[f"+curve={curve}", f"+sine={amplitude / 2000:.6g}"])
+        count = round(THD_PERIODS / 200e3 / CLOCK_PERIOD)
+        done = np.nonzero(table[:, 6] > 0.5)[0]
+        if not done.size or len(table) - done[0] < count:
+            raise BenchError(f"the sine run at {amplitude} mVpp holds fewer than {count} samples after DONE")
+        thd, peak = distortion(table[-count:, 2], THD_PERIODS)
+        results += [(f"thd_{amplitude}mvpp_db", thd), (f"out_{amplitude}mvpp_mv", 2 * peak * 1e3)]
+    return results
 
 
 def read_model_record(path):
@@ -278,10 +344,24 @@ def main():
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     transistors = os.environ.get("SIGNOFF_TRANSISTORS", "1").strip() not in ("0", "0.0")
+    override = None
+    if os.environ.get("SIGNOFF_CODE", "").strip():
+        try:
+            override = int(float(os.environ["SIGNOFF_CODE"]))
+        except ValueError:
+            print(f"model: SIGNOFF_CODE is '{os.environ['SIGNOFF_CODE']}', not a code", file=sys.stderr)
+            return 1
+        if not 0 <= override <= 63:
+            print(f"model: code {override} is outside 0 to 63", file=sys.stderr)
+            return 1
+    thd = os.environ.get("SIGNOFF_THD", "0").strip() not in ("0", "0.0")
     try:
+        compile_model(folder)
         params, gains = block_runs(folder, header, netlist)
-        model = model_figures(run_model(folder, params, gains))
+        model = model_figures(run_model(folder, params, gains, override))
         for name, value in params.items():
+            if name in ("vcalp", "vcaln"):
+                continue
             if name.startswith("c"):
                 report(f"{name}_ff", value * 1e15, 6)
             elif name == "vos_latch":
@@ -292,6 +372,9 @@ def main():
             report(f"g_code{code}", gains[code][1], 6)
         for name in ["code", "sat", "fc_mhz", "gain_50k_db", "att_6m_db", "overshoot_pct"]:
             report(name, model[name], 6)
+        if thd:
+            for name, value in thd_record(folder, header, netlist, params, gains, model["code"]):
+                report(name, value, 6)
         if transistors:
             filter_run = run_transistors(folder, header, netlist, model["code"])
             difference = (model["fc_mhz"] / filter_run["fc_mhz"] - 1) * 100

@@ -47,7 +47,15 @@ module sieve_model (
   real g_cal [0:63];               // the chord gain at +-Vcal, which each calibration pass sees
   real vos   [0:63];               // the amplifier's output offset (differential) at +-Vcal
 
-  string gain_file;
+  // optional: the amplifier's curve at the code in use (differential), a cubic in each of its measured steps:
+  // vo = c0 + c1 t + c2 t^2 + c3 t^3, t the input less the step's start; for the records of distortion. Without
+  // it the amplifier is G v plus its offset
+  real   curve_first, curve_step;
+  integer curve_steps;
+  real   cc0 [0:199], cc1 [0:199], cc2 [0:199], cc3 [0:199];
+  bit    curved = 1'b0;
+
+  string gain_file, curve_file;
   integer fd, code, n;
   real g_read, gc_read, vos_read;
 
@@ -71,7 +79,34 @@ module sieve_model (
       vos[i] = vos_read;
     end
     $fclose(fd);
+    if ($value$plusargs("curve=%s", curve_file)) begin
+      fd = $fopen(curve_file, "r");
+      if (fd == 0) $fatal(1, "sieve_model: no curve file %s", curve_file);
+      n = $fscanf(fd, "%d %f %f", curve_steps, curve_first, curve_step);
+      if (n != 3 || curve_steps < 1 || curve_steps > 200 || curve_step <= 0.0)
+        $fatal(1, "sieve_model: the curve file %s does not begin with its steps, start and step", curve_file);
+      for (int i = 0; i < curve_steps; i++) begin
+        n = $fscanf(fd, "%f %f %f %f", cc0[i], cc1[i], cc2[i], cc3[i]);
+        if (n != 4) $fatal(1, "sieve_model: the curve file %s ends at its step %0d", curve_file, i);
+      end
+      $fclose(fd);
+      curved = 1'b1;
+    end
   end
+
+  // the amplifier's output, settled, for an input v in filtering
+  function automatic real amplifier(input real v, input real g, input real os);
+    int  step;
+    real t;
+    if (curved) begin
+      step = $rtoi($floor((v - curve_first) / curve_step));
+      if (step < 0 || step >= curve_steps)
+        $fatal(1, "sieve_model: the amplifier's input %g V lies outside its measured curve", v);
+      t = v - (curve_first + step * curve_step);
+      amplifier = cc0[step] + t * (cc1[step] + t * (cc2[step] + t * cc3[step]));
+    end else
+      amplifier = g * v + os;
+  endfunction
 
   // ---- the search: the RTL itself, clocked by PHI1 as clk_cal is ----
   logic strobe_en, cmp;
@@ -124,6 +159,13 @@ module sieve_model (
     q34 = cg3 * v3 + cg4 * v4 + c5 * (v4 - vo);
     v34 = (q34 + c5 * (a * os + eps * vo)) / (cg3 + cg4 + c5 * (1.0 - a * g));
     vo_e = a * (g * v34 + os) + eps * vo;
+    // with the curve, node 34's charge and the output meet by iteration (C5 couples them weakly: 20 steps
+    // leave nothing)
+    if (curved && !cal)
+      repeat (20) begin
+        vo_e = a * amplifier(v34, g, os) + eps * vo;
+        v34 = (q34 + c5 * vo_e) / (cg3 + cg4 + c5);
+      end
     v12 = (q12 + c6 * vo_e) / (cg1 + cg2 + c6);
     v1 = v12;
     v2 = v12;
@@ -149,6 +191,11 @@ module sieve_model (
       q4 = cg4 * v4 + c5 * (v4 - vo);
       v4n = (q4 + c5 * (a * os + eps * vo)) / (cg4 + c5 * (1.0 - a * g));
       vo_e = a * (g * v4n + os) + eps * vo;
+      if (curved)
+        repeat (20) begin
+          vo_e = a * amplifier(v4n, g, os) + eps * vo;
+          v4n = (q4 + c5 * vo_e) / (cg4 + c5);
+        end
     end
     q23 = cg2 * v2 + c6 * (v2 - vo) + cg3 * v3;
     v23 = (q23 + c6 * vo_e) / (cg2 + c6 + cg3);

@@ -205,3 +205,61 @@ def test_deck_expansion_leaves_the_leaves_to_the_netlist():
     assert not any(line.lower().startswith(".include") for line in text.splitlines())
     with pytest.raises(bench.BenchError):
         bench.expand(ROOT / "benches/model_check.sp", cells - {"sieve_latch"})
+
+
+def test_spline_follows_a_cubic_and_refuses_uneven_steps():
+    inputs = np.linspace(-0.5, 0.5, 81)
+    outputs = 0.97 * inputs - 0.3 * inputs ** 3
+    first, step, segments = bench.spline(inputs, outputs)
+    assert first == -0.5 and abs(step - 0.0125) < 1e-12 and len(segments) == 80
+    # inside a step the cubic meets the function to far below a microvolt (a natural spline's ends aside)
+    c0, c1, c2, c3 = segments[40]
+    t = 0.006
+    assert abs(c0 + c1 * t + c2 * t ** 2 + c3 * t ** 3 - (0.97 * t - 0.3 * t ** 3)) < 1e-9
+    with pytest.raises(bench.BenchError):
+        bench.spline(np.r_[inputs[:40], inputs[41:]], np.r_[outputs[:40], outputs[41:]])
+    with pytest.raises(bench.BenchError):
+        bench.spline(inputs[::-1], outputs[::-1])
+
+
+def write_curve(path, gain, cubic=0.0):
+    inputs = np.linspace(-0.5, 0.5, 81)
+    first, step, segments = bench.spline(inputs, gain * inputs + cubic * inputs ** 3)
+    path.write_text(f"{len(segments)} {first:.9g} {step:.9g}\n"
+                    + "".join(" ".join(f"{c:.12g}" for c in segment) + "\n" for segment in segments))
+
+
+def sine_thd(table, periods=4):
+    from measure.thd import distortion
+    return distortion(table[-800:, 2], periods)
+
+
+@needs_icarus
+def test_the_curve_distorts_by_its_cubic(tmp_path):
+    gains = gains_linear(32.0)
+    gain = gains[32][1]
+    straight, bent = tmp_path / "straight.txt", tmp_path / "bent.txt"
+    write_curve(straight, gain)
+    write_curve(bent, gain, cubic=-0.3)
+    clean = sine_thd(bench.run_model(tmp_path, IDEAL, gains, override=32,
+                                     extra=[f"+curve={straight}", "+sine=0.2"], name="straight"))
+    distorted = sine_thd(bench.run_model(tmp_path, IDEAL, gains, override=32,
+                                         extra=[f"+curve={bent}", "+sine=0.2"], name="bent"))
+    assert clean[0] < -100
+    # a cubic of -0.3 with 0.2 V peak at the amplifier: HD3 of 0.3 * 0.2^2 / 4 / 0.194, -50 dB at the amplifier
+    # alone; the filter's loop raises its harmonics near the cutoff by a few dB
+    assert -51 < distorted[0] < -42
+    # twice the amplitude, four times the third harmonic: 12 dB more
+    louder = sine_thd(bench.run_model(tmp_path, IDEAL, gains, override=32,
+                                      extra=[f"+curve={bent}", "+sine=0.4"], name="louder"))
+    assert 10 < louder[0] - distorted[0] < 14
+    assert 1.9 < louder[1] / distorted[1] < 2.0   # the cubic compresses the larger a little
+
+
+@needs_icarus
+def test_a_curve_file_that_ends_early_stops_the_model(tmp_path):
+    curve = tmp_path / "curve.txt"
+    write_curve(curve, 0.97)
+    curve.write_text("\n".join(curve.read_text().splitlines()[:30]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.run_model(tmp_path, IDEAL, gains_linear(32.0), override=32, extra=[f"+curve={curve}", "+sine=0.2"])
