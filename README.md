@@ -259,35 +259,35 @@ R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 
 388.8 s, system 2.6 s, 6 min 31 s wall, nothing else running), 15 % more than the 339.8 s of the day before: the
 machine itself ran slower, as every run of that day's CI runs did against the same runs the day before.
 
-The clean-clone run of `.ci/run` of commit 689041d (release 3, part 1: the model bench, its row, its fault), with an
-empty HOME, on this machine's 8 cores (from `time`, 2026-12-26, nothing else running): 22 min 40 s wall, 6,696
-CPU-s (user 6,647 s, system 49 s), 17.1 R, exit status 0. Both configurations ran whole: signoff/amp.toml and
-signoff/sieve.toml ended SIGNOFF OPEN, with only the items of signoff/pending open, and all three planted faults were
-caught; every figure of the filter's rows was that of the run of commit eab6e4c (Results, above), and the model's
-those of README, Model.
+The clean-clone run of `.ci/run` of commit 8c5125e (release 3, parts 1 and 2: the model bench, the flow, the logic
+bench, their rows and faults), with an empty HOME, on this machine's 8 cores (from `time`, 2026-12-26, nothing else
+of weight running): 22 min 4 s wall, 6,540 CPU-s (user 6,484 s, system 56 s), 16.7 R, exit status 0.
+signoff/amp.toml ended SIGNOFF OPEN (its row across the input CM window, in signoff/pending) and signoff/sieve.toml
+SIGNOFF PASS, its 21 rows met and its three planted faults caught, with the lock not compared in the clone (no
+../shared/lock there); every figure was that of Results and README, Model and Calibration logic.
 
 CPU by bench (each run's deck and log time stamps, or a command's first and last files; each ngspice run is one
 thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time):
 
 | Bench | Runs | CPU a run | CPU | R |
 |---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 240 to 269 s | 4,631 s | 11.8 |
-| response at tt on the planted C6 fault | 1 | 250 s | 250 s | 0.6 |
-| thd (tt; reltol 1e-4) | 1 | 505 s | 505 s | 1.3 |
-| slow_ramp (tt, ff_hot) | 2 | 202 to 209 s | 411 s | 1.1 |
-| untrimmed (three corners) | 3 | 98 to 110 s | 312 s | 0.8 |
-| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on the planted ladder fault | 3 + 3 + 3 | 108 to 118 s; 9 to 11 s | 395 s | 1.0 |
-| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 26 to 36 s; 4 to 5 s | 106 s | 0.3 |
-| the rest: build, tests, startup, noise, logic, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 86 s | 0.2 |
-| Total | | | 6,696 s | 17.1 |
+| response: three corners, nominal and five mismatch samples each | 18 | 228 to 261 s | 4,400 s | 11.2 |
+| response at tt on the planted C6 fault | 1 | 249 s | 249 s | 0.6 |
+| thd (tt; reltol 1e-4) | 1 | 509 s | 509 s | 1.3 |
+| slow_ramp (tt, ff_hot) | 2 | 208 to 216 s | 424 s | 1.1 |
+| untrimmed (three corners) | 3 | 101 to 104 s | 307 s | 0.8 |
+| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on the planted ladder fault | 3 + 3 + 3 | 110 to 118 s; 9 to 12 s | 403 s | 1.0 |
+| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 124 s | 124 s | 0.3 |
+| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 23 to 31 s; 3 to 4 s | 92 s | 0.2 |
+| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 32 s | 0.1 |
+| Total | | | 6,540 s | 16.7 |
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
 control. doc/design-notes.md, CI cost in R, has the runs that chose it, what else was tried, and the earlier runs.
 
-The rest of release 3 will add, by estimate: the flow (OpenROAD on a block of about a hundred cells, 0.4 to 0.7 R)
-and the logic bench with its fault (under 0.1 R): about 17.6 to 17.9 R against 16. The CPU total stands in
-signoff/pending (ci_cpu) until it holds the budget.
+Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 16.7 R against 16 R, stands in
+signoff/pending (ci_cpu).
 
 ## Files
 

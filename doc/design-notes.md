@@ -901,6 +901,11 @@ each other, CPU from `rusage` and `time`):
   run (4,631 s for 18), the C6 fault 250 s, THD 505 s, slow_ramp 411 s, untrimmed 312 s, the model's nine runs 395 s
   (108 to 118 s with the transistor run, 9 to 11 s without), amp_gain and amp_cm 106 s. The model added 1.0 R, less
   than the 1.3 to 2.2 R estimated, since its row and its fault run the model without the transistors.
+- The clean-clone CI run of commit 8c5125e (release 3, parts 1 and 2: with the flow and the logic bench around the
+  model), the same day, took 22 min 4 s and 6,540 CPU-s (user 6,484 s, system 56 s), 16.7 R, exit status 0:
+  response 228 to 261 s a run (4,400 s for 18), the C6 fault 249 s, THD 509 s, slow_ramp 424 s, untrimmed 307 s,
+  the model's nine runs 403 s, the flow 124 s, amp_gain and amp_cm 92 s. The flow and the logic bench added about
+  0.3 R; the response runs took 5 % less than in the run of 689041d with the same decks, the machine's own spread.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
