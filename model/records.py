@@ -13,7 +13,8 @@ draws (`make model-draws`): the bench model at ss_cold and ff_hot with 30 mismat
 amplifier's G, chord gain and offset at every code; the latch's offsets of `make amp-mismatch` (latch_decide, 10
 samples a corner). 1,000 draws (fixed seed) of the amplifier's 192 figures from the 30 samples' mean and covariance,
 and of the latch's offset from its samples' mean and sigma, each run through the model's calibration and pulse: the
-spread of the code and of the calibrated cutoff, and how often SAT rises.
+spread of the code and of the calibrated cutoff, and how often SAT rises; each corner's draws also go to
+FOLDER/draws_CORNER.csv (code, sat, fc_mhz) for the datasheet's plot.
 
 Each target writes its runs under build/ and prints its table; with --table a record only tabulates runs already
 made. A missing run or figure fails.
@@ -122,8 +123,11 @@ def drift_simulate(folder):
 
 
 def sim(args):
-    subprocess.run(["signoff", "sim", CONFIG, "model", "--samples", "0", *args] if "--samples" not in args
-                   else ["signoff", "sim", CONFIG, "model", *args], cwd=ROOT, check=True)
+    """Runs of the bench model by signoff sim. Its exit status is not read: it is 1 whenever a row of the bench is
+    not measured, and row model_agreement needs the transistor run that these records skip. Every run that a table
+    takes is read, and one that is missing or lacks a figure fails there."""
+    command = ["signoff", "sim", CONFIG, "model", *([] if "--samples" in args else ["--samples", "0"]), *args]
+    subprocess.run(command, cwd=ROOT, check=False)
 
 
 def logged(folder, names):
@@ -188,7 +192,7 @@ def draws(folder, latch_folder, count=DRAWS, seed=SEED):
             raise RecordsError(f"{folder}/nominal: {len(nominal)} nominal runs at {corner}, not 1")
         params, _ = read_params(nominal[0])
         tables = [read_params(log.parent)[1] for log in sorted(Path(folder, "samples").glob(
-            f"**/spec/model/{corner}_sample_*/command.log"))]
+            f"**/spec/model/{corner}_*sample_*/command.log"))]
         if len(tables) < 10:
             raise RecordsError(f"{folder}/samples: {len(tables)} amplifier samples at {corner}, not at least 10")
         try:
@@ -203,7 +207,7 @@ def draws(folder, latch_folder, count=DRAWS, seed=SEED):
         work = Path(folder, "draws", corner)
         work.mkdir(parents=True, exist_ok=True)
         model_bench.compile_model(work)
-        codes, cutoffs, saturated = [], [], 0
+        codes, cutoffs, flags = [], [], []
         for draw in range(count):
             vector = mean + deviations.T @ generator.standard_normal(len(vectors))
             gains = [(code, vector[code], vector[64 + code], vector[128 + code]) for code in range(64)]
@@ -211,13 +215,15 @@ def draws(folder, latch_folder, count=DRAWS, seed=SEED):
             figures = model_bench.model_figures(model_bench.run_model(work, drawn, gains, name="draw"))
             codes.append(figures["code"])
             cutoffs.append(figures["fc_mhz"])
-            saturated += figures["sat"]
+            flags.append(figures["sat"])
         codes, cutoffs = np.array(codes), np.array(cutoffs)
+        np.savetxt(Path(folder, f"draws_{corner}.csv"), np.c_[codes, flags, cutoffs], delimiter=",",
+                   header="code,sat,fc_mhz", comments="", fmt=["%d", "%d", "%.6f"])
         outside = [np.mean(np.abs(cutoffs - 1.0) > limit) * 100 for limit in (0.02, 0.05)]
         lines.append(f"| {corner} | {len(tables)}, {len(latch)} | {codes.mean():.2f}, {codes.std(ddof=1):.2f}, "
                      f"{codes.min()} to {codes.max()} | {cutoffs.mean():.5f}, {cutoffs.std(ddof=1):.5f}, "
                      f"{cutoffs.min():.5f} to {cutoffs.max():.5f} | {outside[0]:.1f} %, {outside[1]:.1f} % | "
-                     f"{saturated} of {count} |")
+                     f"{sum(flags)} of {count} |")
     return "\n".join(lines)
 
 
