@@ -10,7 +10,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 
-.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model logic-test flow routed-test model-drift model-thd model-draws \
+.PHONY: all build netlists layout layout-png extracted rtl test pytest rtl-test signoff mismatch amp-headroom amp-gain amp-mismatch amp-offset-check trim-map crossings cm-apart model logic-test flow routed-test model-drift model-thd model-draws plots \
 	startup clk latch ref logic-cosim slow-ramp clean
 
 # the filter at typical, one nominal run
@@ -111,6 +111,12 @@ model-thd: build
 model-draws: build
 	@test -d $(AMP_MISMATCH)/latch_decide || { echo "run make amp-mismatch first"; exit 1; }
 	python3 model/records.py draws build/model-draws --latch $(AMP_MISMATCH)/latch_decide
+
+# the datasheet's curves (doc/plots/*.png, committed) from a sign-off run's records and the model's draws
+# (make model-draws); RUN names the run's folder, build/signoff/sieve after make test
+RUN ?= build/signoff/sieve
+plots:
+	python3 doc/plots.py $(RUN) build/model-draws doc/plots
 
 # the calibration logic through the kit's OpenROAD flow (flow/flow.py; work in build/flow), and the routed netlist
 # in Icarus with the kit's cell models: the reset checks and one search of the RTL testbench (+short)

@@ -88,8 +88,12 @@ bench at one corner on the tree of the commit that made the change.
      - Chord gain, logic current, supply rejection as a statistic, drift with supply
      - k from the ladder, chord ratio printed by amp_gain; idd_ma leaves out the logic and says so; rejection over
        mismatch samples
-     - amp_gain, response
-     - Open for the datasheet (release 3)
+     - amp_gain, response; ``make model-drift`` (the cutoff held at its calibrated code over 1.14 to 1.26 V and -40
+       to 85 C, on the model)
+     - Closed: doc/datasheet.md states the drift after a calibration (up to 1.63 % from tt, 2.73 % from ss_cold,
+       2.74 % from ff_hot; model records on the tree of commit 4dab038), that idd_ma leaves out the logic, and the
+       rejection over the mismatch samples (61.2 to 84.1 dB). Re-calibration on request is RSTN low then high; no
+       separate request port was built
    * - R11
      - medium
      - RSTN may rise at 90 % of a slow ramp, so the trim is found at 1.03 V and kept at 1.14 V

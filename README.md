@@ -26,7 +26,9 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 Every figure below is from one run of `signoff run signoff/sieve.toml` on the tree of commit eab6e4c (its
 report.json and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below); the clean-clone
-CI run of commit 689041d read every one of them again, and the model's two rows, which it added. The amplifier with its trim DAC is simulated as drawn: Magic's
+CI runs of commits 689041d and 8c5125e read every one of them again, with the model's, the logic's and the flow's
+rows that they added. doc/datasheet.md holds the same figures with THD at all three corners, the model's records,
+power by block and the curves. The amplifier with its trim DAC is simulated as drawn: Magic's
 extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
 Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
 runs them with the calibration logic in Icarus, at the corner's process, supply and temperature.
@@ -96,6 +98,8 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | `make rtl-test`, `make logic-test` | The calibration logic's testbench (tests/rtl/sieve_cal_tb.sv) around the RTL with a behavioural latch, and around the real-number model; each prints its failed checks and unknown outputs after reset |
 | `make flow` | The calibration logic through the kit's OpenROAD flow (flow/flow.py, work in build/flow): its violations and worst slacks (Calibration logic, below) |
 | `make routed-test` | After `make flow`: the routed netlist in Icarus with the kit's cell models, the testbench's reset checks and one search |
+| `make model-drift`, `make model-thd`, `make model-draws` | The records too long for CI, on the model (model/records.py; doc/datasheet.md): the cutoff's drift over supply and temperature after a calibration at each corner; THD against amplitude at the three corners; the calibration over 1,000 draws of the amplifier's and the latch's mismatch at ss_cold and ff_hot (after `make amp-mismatch`) |
+| `make plots RUN=...` | The datasheet's curves (doc/plots/) from a sign-off run's records and the model's draws |
 | `make amp-gain CORNER=ss_cold`, `make startup`, `make clk`, `make latch`, `make ref`, `make logic-cosim`, `make slow-ramp` | One bench at one corner |
 
 ## Ports
@@ -299,12 +303,12 @@ signoff/pending (ci_cpu).
 | `flow/` | `flow.py`, the bench flow (the kit's OpenROAD flow on rtl/sieve_cal.sv, then the kit's DRC deck), with its `config.mk`, the constraints `sieve_cal.sdc`, and the routing tracks and global-routing capacity (`make_tracks.tcl`, `fastroute.tcl`) |
 | `benches/` | ngspice decks: the filter benches behind the rows, one bench for each block, and model_check.sp, the transistor run of the bench `model` |
 | `measure/` | Python scripts that turn the benches' records into figures |
-| `model/` | The real-number model: `sieve_model.sv` (the network's charge equations with rtl/sieve_cal.sv), `sieve_model_tb.sv` (its calibration and pulse), the block decks `ladder_block.sp`, `amp_block.sp` and `net_block.sp`, and `model_bench.py`, the bench `model` (block runs, parameters, the model, the transistor filter at its code) |
+| `model/` | The real-number model: `sieve_model.sv` (the network's charge equations with rtl/sieve_cal.sv), `sieve_model_tb.sv` (its calibration and pulse), the block decks `ladder_block.sp`, `amp_block.sp` and `net_block.sp`, `model_bench.py`, the bench `model` (block runs, parameters, the model, the transistor filter at its code), and `records.py`, the records too long for CI |
 | `tests/` | pytest tests of the measurement scripts, of the model and its bench (tests/test_model.py: the model against the network's charge equations solved apart, its search, a garbled input) and of layout/merge_parallel.py, of flow/flow.py's readers (tests/test_flow.py), a test that each planted patch says it is a test bug and still applies, the logic testbench (tests/rtl/sieve_cal_tb.sv, around the RTL and around the model), and test inputs in `tests/cases/` (the four planted faults and three planted bench bugs, as patches, and a DRC report for the flow's reader) |
 | `signoff/` | `sieve.toml` (the filter: benches, cells, its two planted circuit faults and its planted logic fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
 | `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `trim_map.py` and its output `trim_map.tcl`, the trim array's map; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
-| `doc/` | `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
+| `doc/` | `datasheet.md` (the user's guide and every figure with its run), `plots.py` and its curves in `plots/`, `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
 
 ## Status
 

@@ -783,6 +783,33 @@ figure printed without a number and any run whose log holds an ngspice error (te
 stood in the same deck (as ref_ladder's ac runs do). **Cause.** Not taken apart: the kit's rppd ladder nodes in an ac
 analysis. **Fix.** The ladder has its own block run, operating points only, where no such warning appears.
 
+## The model's records (release 3)
+
+**Symptom.** The first THD record on the model read -62.1 dB at 400 mVpp at tt, against -79.4 dB on the transistors,
+and its THD fell by 6 dB from 400 to 200 mVpp but by 11 dB from 200 to 100 mVpp. **Cause.** The amplifier's curve
+entered the model as a fifth-order polynomial fitted over +-0.5 V of differential input; the curve is flat to +-0.2 V
+and bends hard beyond +-0.25 V, where the output's headroom ends, and the fit missed it by 583 uV, which read as
+harmonics. A ninth-order fit within +-0.45 V still missed by 51 uV and read -83.3 dB. **Fix.** The curve is measured in
+12.5 mV steps (81 operating points) and enters the model as a cubic spline through them. Taken alone (a sine through
+the curve in Python, 0.206 V peak), the spline, linear interpolation and polynomials of orders 5 and 7 fitted over the
+range in use all read -77.2 to -77.5 dB, so the curve's own distortion is settled; the model's filter then reads
+-73.0 dB, its loop raising the harmonics near the cutoff (tests/test_model.py shows the same with a known cubic).
+
+**Symptom.** The model's THD at 400 mVpp is 6.4 dB (tt), 1.6 dB (ss_cold) and 3.7 dB (ff_hot) above the transistors'
+(-79.4, -54.8, -69.0 dB; bench thd at the three corners). **Cause.** Not taken apart: the model has the amplifier's
+static curve alone; the switches' and the capacitors' own curvature and the amplifier's settling within each phase
+are not in it, and may cancel part of the amplifier's third harmonic in the transistors. **Fix.** None: the datasheet
+gives the model's THD against amplitude as a trend, pessimistic by up to 6 dB, beside the transistors' at 400 mVpp.
+
+**Symptom.** `make model-drift` stopped after its calibrations: signoff sim exited 1. **Cause.** The records run the
+bench model without its transistor run, so its row model_agreement gets no value, and signoff sim reports that as a
+failure. **Fix.** model/records.py does not read signoff sim's exit status; every run that a table takes is read,
+and a missing run or figure fails there (tests/test_records.py).
+
+**Symptom.** The 1,000 draws took about 6.5 min a corner, 0.4 s a draw, nearly all of it in Python. **Cause.** Each
+draw measures its cutoff with the response bench's own code, which evaluates the response at 20,000 frequencies.
+**Fix.** None: the record runs outside CI, and its cutoff is measured as the rows' is.
+
 ## Calibration logic: the flow and the bench around the model (release 3)
 
 **Symptom.** The first run of the kit's OpenROAD flow on rtl/sieve_cal.sv (flow/config.mk as committed but for the
