@@ -157,9 +157,14 @@ def block_runs(folder, header, netlist):
         "cin_amp": cin, "cout_amp": cout, "rout_amp": rout, "c_next": NEXT_STAGE,
         "k": (kcalp - kcaln) / vcal, "tap": vcal / REFERENCE, "vos_latch": LATCH_OFFSET,
     }
-    for name in ["c1", "c2", "c3", "c4", "c5", "c6", "cin_amp", "cout_amp", "rout_amp", "k", "tap"]:
+    # the capacitors to ground and the amplifier's figures must be there; a network whose C5 or C6 reaches the output
+    # through nothing (a slip that ties it elsewhere) is still a network, and the model runs it
+    for name in ["c1", "c2", "c3", "c4", "cin_amp", "cout_amp", "rout_amp", "k", "tap"]:
         if params[name] <= 0:
             raise BenchError(f"block runs: {name} is {params[name]:g}, not positive")
+    for name in ["c5", "c6", "cp1", "cp2", "cp3", "cp4", "cpo"]:
+        if params[name] < -1e-18:
+            raise BenchError(f"block runs: {name} is {params[name]:g}, below zero")
     params["vcalp"], params["vcaln"] = vcalp, vcaln
     return params, list(zip(codes, gains, chords, offsets))
 
