@@ -312,7 +312,7 @@ signoff/pending (ci_cpu).
 
 ## Status
 
-Release 3, parts 1 and 2: the real-number model (README, Model) takes its parameters from block runs at each corner
+Release 3: the real-number model (README, Model) takes its parameters from block runs at each corner
 and agrees with the transistor filter on the calibrated cutoff within 0.5 % at tt, ss_cold and ff_hot (row
 model_agreement, limit 3 %); the calibration logic's testbench runs around the model as well as the RTL, and the
 logic goes through the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners
@@ -324,4 +324,6 @@ trim DAC in Magic, clean in the kit's DRC and in LVS; every whole-filter run sim
 corners with five mismatch samples each. What is not met or not built yet stands in `signoff/pending`, which CI
 prints before the sign-off verdicts: the block's own row across the input CM window, the trim range with the
 amplifier's and the latch's offsets, the trim's largest step with mismatch, two budgets at the ff_hot_low crossing,
-the CI's CPU total in R, and the datasheet with the model's long records.
+and the CI's CPU total in R, each with three or more recorded attempts (doc/design-notes.md). Release 3, part 3 added
+the model's records (drift, THD against amplitude, 1,000 calibration draws) as make targets and the datasheet,
+doc/datasheet.md, with its curves.

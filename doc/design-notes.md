@@ -960,10 +960,13 @@ Not done, with the reason:
   samples after it, the pulse would come 2.25 us after DONE in place of 1.25 us and the run would end 0.55 us sooner:
   about 5 % of a run, for a new fit that its tests would have to hold at 0.3 uV. Left for release 2, part 4, where the
   rejection figure is reworked.
-- The planted C6 fault on a shorter bench. The C6 slip lives in spice/sieve_net.spice, which only the whole-filter
-  benches include; of those, the response bench at tt carries function_tt, a bound row at one corner. untrimmed's
-  row (cutoff_untrimmed) has no limit, and slow_supply runs at two corners, so a fault on it would rerun two runs.
-  The fault stays on function_tt: one response run at tt, now about two thirds of R. The layout fault of
+- The planted C6 fault on a shorter bench, until release 3. The C6 slip lives in spice/sieve_net.spice, which only
+  the whole-filter benches included; of those, the response bench at tt carries function_tt, a bound row at one
+  corner. untrimmed's row (cutoff_untrimmed) has no limit, and slow_supply runs at two corners, so a fault on it
+  would rerun two runs. The fault stayed on function_tt: one response run at tt, about two thirds of R. Since
+  release 3 the bench model's network block run includes the same file, and the model with its transistor run
+  skipped reads 0.4508 to 0.4516 MHz with the fault at the three corners (the transistors read 0.4545 MHz at tt), so
+  the fault is aimed at row model_cutoff: three runs of about 10 s (commit 596747f). The layout fault of
   signoff/amp.toml reruns LVS only (11 s).
 
 Earlier clean-clone runs, moved here from the README (review case R22), in CPU-seconds of their own day and machine:
