@@ -206,7 +206,8 @@ bench at one corner on the tree of the commit that made the change.
      - Closed for the benches and the table: ``make cm-apart`` (reltol 4e-4, tree of commit ce53bca) read fc
        0.99388 and 1.0229 MHz at ss_cold (codes 27 and 32; matched 1.0071) and 0.98445 and 1.0019 MHz at ff_hot
        (codes 35 and 38; matched 0.99169), 0.24 % and 0.15 % per 10 mV of CM difference, stated in the README's port
-       table (doc/design-notes.md, Signal and reference CM apart). amp_cm end to end reads 2.51 % (ss_cold), 1.92 %
+       table and in doc/datasheet.md, Ports and operating conditions (doc/design-notes.md, Signal and reference CM
+       apart). amp_cm end to end reads 2.51 % (ss_cold), 1.92 %
        (tt) and 1.53 % (ff_hot) against 1 %, in signoff/pending (amp:spec:gain_cm_window)
    * - R22
      - high
