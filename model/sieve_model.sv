@@ -13,6 +13,7 @@
 //
 // Every parameter comes from the block runs of the bench `model` at the same corner (model/model_bench.py), as
 // plusargs; the gains come from a file, one code a line: code, G, chord gain at +-Vcal, output offset at +-Vcal.
+// It runs in Icarus Verilog 13 (iverilog -g2012), whose real-valued ports serve, so Verilator is not needed.
 `timescale 1ns/1ps
 
 module sieve_model (
