@@ -259,39 +259,43 @@ models' `ifnone` edge-sensitive timing paths, so that run is functional, without
 
 CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
 `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
-R22). The budget is 13 R now and 16 R with release 3. On this machine (8 cores, 2026-12-26) R was 391.3 s (user
-388.8 s, system 2.6 s, 6 min 31 s wall, nothing else running), 15 % more than the 339.8 s of the day before: the
-machine itself ran slower, as every run of that day's CI runs did against the same runs the day before.
+R22). The budget is 16 R with release 3. On this machine (8 cores) R was 391.3 s early on 2026-12-26 and 357.6 s
+(user 355.7 s, system 1.9 s, 5 min 57 s wall) alone right after the CI run below the same day: the unit itself moves
+by 9 % within a day, so a CI run's R count carries that much.
 
-The clean-clone run of `.ci/run` of commit 8c5125e (release 3, parts 1 and 2: the model bench, the flow, the logic
-bench, their rows and faults), with an empty HOME, on this machine's 8 cores (from `time`, 2026-12-26, nothing else
-of weight running): 22 min 4 s wall, 6,540 CPU-s (user 6,484 s, system 56 s), 16.7 R, exit status 0.
-signoff/amp.toml ended SIGNOFF OPEN (its row across the input CM window, in signoff/pending) and signoff/sieve.toml
-SIGNOFF PASS, its 21 rows met and its three planted faults caught, with the lock not compared in the clone (no
-../shared/lock there); every figure was that of Results and README, Model and Calibration logic.
+The clean-clone run of `.ci/run` of commit 0f7a42a (the whole of release 3: the model bench, the flow, the logic
+bench, their rows and faults, the C6 fault on the model), with an empty HOME, on this machine's 8 cores (from `time`,
+2026-12-26, nothing else running): 18 min 39 s wall, 6,520 CPU-s (user 6,462 s, system 58 s), 18.2 R by the R
+measured after it (16.7 R by the morning's), exit status 0. signoff/amp.toml ended SIGNOFF OPEN (its row across the
+input CM window, in signoff/pending) and signoff/sieve.toml SIGNOFF PASS, its 21 rows met and its three planted faults
+caught, with the lock not compared in the clone (no ../shared/lock there); every figure was that of Results,
+doc/datasheet.md and README, Model and Calibration logic.
 
 CPU by bench (each run's deck and log time stamps, or a command's first and last files; each ngspice run is one
-thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time):
+thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time; R = 357.6 s):
 
 | Bench | Runs | CPU a run | CPU | R |
 |---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 228 to 261 s | 4,400 s | 11.2 |
-| response at tt on the planted C6 fault | 1 | 249 s | 249 s | 0.6 |
-| thd (tt; reltol 1e-4) | 1 | 509 s | 509 s | 1.3 |
-| slow_ramp (tt, ff_hot) | 2 | 208 to 216 s | 424 s | 1.1 |
-| untrimmed (three corners) | 3 | 101 to 104 s | 307 s | 0.8 |
-| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on the planted ladder fault | 3 + 3 + 3 | 110 to 118 s; 9 to 12 s | 403 s | 1.0 |
-| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 124 s | 124 s | 0.3 |
-| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 23 to 31 s; 3 to 4 s | 92 s | 0.2 |
-| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 32 s | 0.1 |
-| Total | | | 6,540 s | 16.7 |
+| response: three corners, nominal and five mismatch samples each | 18 | 233 to 282 s | 4,479 s | 12.5 |
+| thd (tt; reltol 1e-4) | 1 | 517 s | 517 s | 1.4 |
+| slow_ramp (tt, ff_hot) | 2 | 201 to 210 s | 412 s | 1.2 |
+| untrimmed (three corners) | 3 | 114 to 116 s | 345 s | 1.0 |
+| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on each of the two planted circuit faults | 3 + 3 + 6 | 113 to 128 s; 8 to 10 s | 448 s | 1.3 |
+| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 113 s | 113 s | 0.3 |
+| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 28 to 38 s; 4 s | 107 s | 0.3 |
+| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 99 s | 0.3 |
+| Total | | | 6,520 s | 18.2 |
+
+The planted C6 fault now reruns the model alone (26 s) in place of a response run (about 250 s); the runs themselves
+took 2 % to 12 % more CPU than in the run of commit 8c5125e (6,540 CPU-s) with the same decks, with more of them side
+by side (582 % of a core on average against 494 %).
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
 control. doc/design-notes.md, CI cost in R, has the runs that chose it, what else was tried, and the earlier runs.
 
-Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 16.7 R against 16 R, stands in
-signoff/pending (ci_cpu).
+Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 16.7 R to 18.2 R against 16 R,
+stands in signoff/pending (ci_cpu).
 
 ## Files
 

@@ -933,6 +933,13 @@ each other, CPU from `rusage` and `time`):
   response 228 to 261 s a run (4,400 s for 18), the C6 fault 249 s, THD 509 s, slow_ramp 424 s, untrimmed 307 s,
   the model's nine runs 403 s, the flow 124 s, amp_gain and amp_cm 92 s. The flow and the logic bench added about
   0.3 R; the response runs took 5 % less than in the run of 689041d with the same decks, the machine's own spread.
+- The clean-clone CI run of commit 0f7a42a (the whole of release 3, the C6 fault on the model), the same day, took
+  18 min 39 s and 6,520 CPU-s (user 6,462 s, system 58 s), exit status 0. R, measured alone right after it, was
+  357.6 s (user 355.7 s, system 1.9 s), against 391.3 s that morning: 18.2 R by the later unit, 16.7 R by the
+  earlier. The C6 fault's 250 s response run became 26 s of model runs, but every other run took 2 % to 12 % more
+  CPU than in the run of 8c5125e with the same decks (response 4,479 s against 4,400 s, untrimmed 345 s against
+  307 s), with more runs side by side (582 % of a core on average against 494 %): the count in R moves by about a
+  tenth between runs of one tree on one day.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
