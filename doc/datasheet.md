@@ -1,7 +1,7 @@
 # hibernal-sieve: datasheet
 
 A fully differential second-order switched-capacitor lowpass filter for the analog baseband of a narrowband
-receiver, a hard IP block on IHP SG13G2. Cutoff 1.0 MHz at a 40 MHz clock, held within 5 % (within 2 % in every run
+receiver, a hard IP block on IHP SG13G2. Cutoff 1.0 MHz at a 40 MHz clock, held within 5 % (within 2 % in every transistor run
 made) at every corner by a gain calibration that runs at start-up. One 1.2 V rail, shared with the modem's logic.
 
 Sources of the figures. *Transistors*: the whole filter in ngspice at the corner's process, supply and
@@ -108,8 +108,9 @@ mismatch sample within 1.3 %.
 ### Distortion
 
 THD of the transistor filter at 400 mVpp differential, 200 kHz (bench thd): -79.4 dB at tt, -54.8 dB at ss_cold and
--69.0 dB at ff_hot. The specification holds -50 dB at tt only; at ss_cold (1.14 V, -40 C) the margin is 4.8 dB, set
-by the amplifier's output headroom (its curve bends beyond +-0.25 V of differential input at 1.2 V).
+-69.0 dB at ff_hot. The specification holds -50 dB at tt only; at ss_cold (1.14 V, -40 C) the margin is 4.8 dB. The
+amplifier's own curve sets it: the model, which holds that curve alone, reads -56.4 dB there (below), and at tt the
+curve bends beyond +-0.25 V of differential input, where the output's headroom ends.
 
 THD against amplitude on the model (model records: `make model-thd`, the amplifier's measured curve at the code
 found, a cubic spline through 81 points, in the model's network):
