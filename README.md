@@ -71,9 +71,10 @@ logic in Icarus, which draws nothing there.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, xschem, Magic, KLayout's Python
-module (`$PYTHON_EXE`), Icarus Verilog, Yosys, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
-sign-off tool. There are two configurations, and `make test` runs `signoff run` on each:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, xschem, Magic, KLayout (and its
+Python module, `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with its flow scripts (ORFS, `$FLOW_HOME`, platform
+ihp-sg13g2), Python 3 with numpy, scipy and pytest (matplotlib too for `make plots` alone), and `signoff`, the
+project's sign-off tool. There are two configurations, and `make test` runs `signoff run` on each:
 `signoff/amp.toml` (kind analog: the drawn amplifier with its trim, its DRC, LVS, extraction, its own row and its
 planted layout fault) and `signoff/sieve.toml` (kind models: every row of the specification on the whole filter).
 The last line of each run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
