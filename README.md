@@ -321,14 +321,15 @@ Release 3: the real-number model (README, Model) takes its parameters from block
 and agrees with the transistor filter on the calibrated cutoff within 0.5 % at tt, ss_cold and ff_hot (row
 model_agreement, limit 3 %); the calibration logic's testbench runs around the model as well as the RTL, and the
 logic goes through the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners
-(Calibration logic); the planted faults ladder_k_taps and pass_b_not_inverted are caught by rows model_cutoff and
-logic_bench. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 95 to 99 dB in the nominal
+(Calibration logic); the planted faults ladder_k_taps, c6_to_vss and pass_b_not_inverted are caught by rows
+model_cutoff (the first two) and logic_bench. Every part of the specification is built. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 95 to 99 dB in the nominal
 runs), made the level shifters four fingers, and added the SAT row; release 2, part 3 brought the whole-filter runs to
 reltol 4e-4 and mended the benches (review cases R21, R24, R25, R27). Release 2, part 2 drew the amplifier with its
 trim DAC in Magic, clean in the kit's DRC and in LVS; every whole-filter run simulates it extracted, at the three
-corners with five mismatch samples each. What is not met or not built yet stands in `signoff/pending`, which CI
-prints before the sign-off verdicts: the block's own row across the input CM window, the trim range with the
-amplifier's and the latch's offsets, the trim's largest step with mismatch, two budgets at the ff_hot_low crossing,
-and the CI's CPU total in R, each with three or more recorded attempts (doc/design-notes.md). Release 3, part 3 added
+corners with five mismatch samples each. What is not met stands in `signoff/pending`, which CI prints before the
+sign-off verdicts, each with its best figure and what was tried (doc/design-notes.md): the block's own row across
+the input CM window (three recorded attempts), the trim range with the amplifier's and the latch's offsets, the
+trim's largest step with mismatch, two budgets at the ff_hot_low crossing, the amplifier's current against its
+architecture budget, and the CI's CPU total in R. Release 3, part 3 added
 the model's records (drift, THD against amplitude, 1,000 calibration draws) as make targets and the datasheet,
 doc/datasheet.md, with its curves.
