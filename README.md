@@ -224,7 +224,10 @@ difference between the halves; its passband is G's (-0.25, -0.22 and -0.27 dB at
 both that and the model's cutoff lying 0.3 % to 0.5 % low; it was not taken apart (doc/design-notes.md, Model). The project row model_cutoff
 holds the model's own calibrated cutoff, its transistor run skipped, within the stretch row's 2 % at every corner
 (0.98614 to 1.00557 MHz); the planted fault ladder_k_taps (tests/cases/fault_ladder_k_taps.patch: the ladder's k taps
-two units in from each end, k 62/66 in place of 64/66) moves it to 0.95983 to 0.98319 MHz, and the row fails.
+two units in from each end, k 62/66 in place of 64/66) moves it to 0.95983 to 0.98319 MHz, and the row fails. The
+planted fault c6_to_vss (C6 on VSS in the network) reaches the model through the network's block run: 0.4508 to
+0.4516 MHz at the three corners, where the transistor filter reads 0.4545 MHz at tt, so the model follows even that
+broken network within 0.7 %, and the same row catches it in about 10 s a corner.
 
 ## Calibration logic
 
