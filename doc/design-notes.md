@@ -754,8 +754,9 @@ same codes.
 The bench `model` (README, Model) runs the block runs, the model and the transistor filter at the model's code.
 `signoff sim signoff/sieve.toml model --corner C --samples 0` on the tree of commit 2624178: the model found codes
 32, 29 and 36 at tt, ss_cold and ff_hot, as the transistors' own search does, and its calibrated cutoff lies 0.34 %,
-0.38 % and 0.50 % below the transistor filter's at the same code (row model_agreement, limit 3 %, aim 1 %). Each
-run took 103 to 105 CPU-s, of which the block runs and the model take about 9 s and the transistor run the rest.
+0.38 % and 0.50 % below the transistor filter's at the same code (row model_agreement, limit 3 %, aim 1 %). The tt
+run took 103 CPU-s alone, and each run took 108 to 128 CPU-s in the CI runs of commits 689041d, 8c5125e and
+0f7a42a; the block runs and the model take about 9 s of it and the transistor run the rest.
 
 **Symptom.** The model's passband is G's: -0.249, -0.224 and -0.266 dB at 50 kHz, where the transistors at the same
 codes read -0.093, -0.336 and -0.085 dB; the model's cutoff lies 0.3 % to 0.5 % low at all three corners. **Cause.**
