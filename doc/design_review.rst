@@ -223,8 +223,8 @@ bench at one corner on the tree of the commit that made the change.
        with the model bench, its row and its fault on the model alone (release 3, part 1), commit 689041d's took
        6,696 CPU-s, 17.1 R, the same day; with the flow and the logic bench too (release 3 in CI whole), commit
        8c5125e's took 6,540 CPU-s, 16.7 R, against 16 R; with the C6 fault on the model, commit 0f7a42a's took
-       6,520 CPU-s, 18.2 R by R = 357.6 s measured right after it (16.7 R by that morning's 391.3 s)
-       (doc/design-notes.md, CI cost in R; README, Run times)
+       6,520 CPU-s, 18.2 R by R = 357.6 s measured right after it (16.7 R by that morning's 391.3 s), and commit
+       477a0c2's 6,784 CPU-s, 18.1 R by R = 375.2 s (doc/design-notes.md, CI cost in R; README, Run times)
    * - R23
      - high
      - The drawn halves are not routed as mirror images; supply rejection fell from 108 dB (schematic) to 58 dB

@@ -263,43 +263,39 @@ models' `ifnone` edge-sensitive timing paths, so that run is functional, without
 
 CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
 `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
-R22). The budget is 16 R with release 3. On this machine (8 cores) R was 391.3 s early on 2026-12-26 and 357.6 s
-(user 355.7 s, system 1.9 s, 5 min 57 s wall) alone right after the CI run below the same day: the unit itself moves
-by 9 % within a day, so a CI run's R count carries that much.
+R22). The budget is 16 R with release 3. On this machine (8 cores, 2026-12-26) R was 391.3 s early in the day, and
+357.6 s and 375.2 s alone right after each of the two CI runs of the afternoon (doc/design-notes.md, CI cost in R):
+the unit itself moves by about a tenth within a day.
 
-The clean-clone run of `.ci/run` of commit 0f7a42a (the whole of release 3: the model bench, the flow, the logic
-bench, their rows and faults, the C6 fault on the model), with an empty HOME, on this machine's 8 cores (from `time`,
-2026-12-26, nothing else running): 18 min 39 s wall, 6,520 CPU-s (user 6,462 s, system 58 s), 18.2 R by the R
-measured after it (16.7 R by the morning's), exit status 0. signoff/amp.toml ended SIGNOFF OPEN (its row across the
-input CM window, in signoff/pending) and signoff/sieve.toml SIGNOFF PASS, its 21 rows met and its three planted faults
-caught, with the lock not compared in the clone (no ../shared/lock there); every figure was that of Results,
-doc/datasheet.md and README, Model and Calibration logic.
+The clean-clone run of `.ci/run` of commit 477a0c2 (the whole of release 3), with an empty HOME, on this machine's 8
+cores (from `time`, 2026-12-26, nothing else running): 19 min 19 s wall, 6,784 CPU-s (user 6,722 s, system 62 s),
+18.1 R by the R of 375.2 s (user 373.1 s, system 2.0 s, 6 min 15 s wall) measured alone right after it, exit status
+0. signoff/amp.toml ended SIGNOFF OPEN (its row across the input CM window, in signoff/pending) and signoff/sieve.toml
+SIGNOFF PASS, its 21 rows met and its three planted faults caught, with the lock not compared in the clone (no
+../shared/lock there); every figure was that of Results, doc/datasheet.md and README, Model and Calibration logic
+(the same as the CI runs of commits 8c5125e and 0f7a42a, to the last digit printed).
 
 CPU by bench (each run's deck and log time stamps, or a command's first and last files; each ngspice run is one
-thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time; R = 357.6 s):
+thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time; R = 375.2 s):
 
 | Bench | Runs | CPU a run | CPU | R |
 |---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 233 to 282 s | 4,479 s | 12.5 |
-| thd (tt; reltol 1e-4) | 1 | 517 s | 517 s | 1.4 |
-| slow_ramp (tt, ff_hot) | 2 | 201 to 210 s | 412 s | 1.2 |
-| untrimmed (three corners) | 3 | 114 to 116 s | 345 s | 1.0 |
-| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on each of the two planted circuit faults | 3 + 3 + 6 | 113 to 128 s; 8 to 10 s | 448 s | 1.3 |
-| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 113 s | 113 s | 0.3 |
-| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 28 to 38 s; 4 s | 107 s | 0.3 |
-| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 99 s | 0.3 |
-| Total | | | 6,520 s | 18.2 |
-
-The planted C6 fault now reruns the model alone (26 s) in place of a response run (about 250 s); the runs themselves
-took 2 % to 12 % more CPU than in the run of commit 8c5125e (6,540 CPU-s) with the same decks, with more of them side
-by side (582 % of a core on average against 494 %).
+| response: three corners, nominal and five mismatch samples each | 18 | 242 to 295 s | 4,650 s | 12.4 |
+| thd (tt; reltol 1e-4) | 1 | 547 s | 547 s | 1.5 |
+| slow_ramp (tt, ff_hot) | 2 | 225 to 228 s | 453 s | 1.2 |
+| untrimmed (three corners) | 3 | 110 to 113 s | 333 s | 0.9 |
+| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on each of the two planted circuit faults | 3 + 3 + 6 | 123 to 125 s; 8 to 15 s | 468 s | 1.2 |
+| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 139 s | 139 s | 0.4 |
+| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 24 to 35 s; 3 to 4 s | 99 s | 0.3 |
+| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 95 s | 0.3 |
+| Total | | | 6,784 s | 18.1 |
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
 control. doc/design-notes.md, CI cost in R, has the runs that chose it, what else was tried, and the earlier runs.
 
-Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 16.7 R to 18.2 R against 16 R,
-stands in signoff/pending (ci_cpu).
+Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 18.1 R against 16 R (16.7 R by
+the morning's unit), stands in signoff/pending (ci_cpu).
 
 ## Files
 

@@ -11,8 +11,8 @@ extracted (capacitance only); the calibration logic in Icarus beside it. *Model*
 OpenROAD flow on the calibration logic. Runs named here:
 
 - **CI 8c5125e**: the clean-clone CI run of commit 8c5125e (doc/design-notes.md, CI cost in R): every row at every
-  corner, five mismatch samples a corner where the row asks. The CI run of commit 0f7a42a (README, Run times) read
-  every figure of it again, the same to the last digit printed.
+  corner, five mismatch samples a corner where the row asks. The CI runs of commits 0f7a42a and 477a0c2 (README, Run
+  times) read every figure of it again, the same to the last digit printed.
 - **THD corners**: `signoff sim signoff/sieve.toml thd --corner ss_cold,ff_hot --samples 0` on the tree of commit
   fa96bfe (the circuits of 8c5125e).
 - **Model records**: `make model-drift`, `make model-thd` and `make model-draws` on the tree of commit 4dab038 (the
@@ -208,4 +208,4 @@ Drawn by doc/plots.py (`make plots`) from CI 8c5125e's records and the model rec
 Listed in signoff/pending with their figures: the amplifier's gain across the input CM window (2.5 % against 1 % at
 code 63 at ss_cold), the trim range's 4-sigma margin for each pass (short by 1.3 % at code 0 at ss_cold and by 1.5 %
 at the slow-cold crossing), the trim's largest step with mismatch (up to 0.68 % of G against 0.55 % at one crossing),
-two budgets at the fast, low-supply, hot crossing, and CI's CPU total (16.7 R to 18.2 R against 16 R).
+two budgets at the fast, low-supply, hot crossing, and CI's CPU total (about 18 R against 16 R).

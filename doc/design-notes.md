@@ -941,6 +941,12 @@ each other, CPU from `rusage` and `time`):
   CPU than in the run of 8c5125e with the same decks (response 4,479 s against 4,400 s, untrimmed 345 s against
   307 s), with more runs side by side (582 % of a core on average against 494 %): the count in R moves by about a
   tenth between runs of one tree on one day.
+- The clean-clone CI run of commit 477a0c2 (documents and signoff/pending changed since 0f7a42a), the same
+  afternoon, took 19 min 19 s and 6,784 CPU-s (user 6,722 s, system 62 s), exit status 0, with the figures of
+  0f7a42a's to the last digit; R alone right after it was 375.2 s (user 373.1 s, system 2.0 s): 18.1 R. Its runs took
+  4 % more CPU than those of 0f7a42a (response 4,650 s against 4,479 s) and R 5 % more: the machine, not the tree.
+  So release 3 whole costs about 18 R counted against R measured alone beside the run, and about 16.7 R against the
+  morning's R, whose CI run ran at 494 % of a core against 585 % here.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
