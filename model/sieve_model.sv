@@ -148,6 +148,20 @@ module sieve_model (
     series = a * b / (a + b);
   endfunction
 
+  // the amplifier's input node (charge q, capacitance cnode to ground, C5 to the output) and its output meet at the
+  // phase's end, the output a residue eps short of its target: in closed form for G v plus the offset, by iteration
+  // on the curve where it is given (C5 couples the two weakly: 20 steps leave nothing)
+  task automatic follow(input real q, input real cnode, input real g, input real os, input real a, input real eps,
+                        input real vo_start, input bit on_curve, output real v, output real vo_end);
+    v = (q + c5 * (a * os + eps * vo_start)) / (cnode + c5 * (1.0 - a * g));
+    vo_end = a * (g * v + os) + eps * vo_start;
+    if (on_curve)
+      repeat (20) begin
+        vo_end = a * amplifier(v, g, os) + eps * vo_start;
+        v = (q + c5 * vo_end) / (cnode + c5);
+      end
+  endtask
+
   // ---- end of p2: nodes 1 and 2 share their charge, nodes 3 and 4 theirs, and the output follows G v34 ----
   always @(negedge phi2) begin : end_of_p2
     real g, os, cl, eps, a, q12, q34, v12, v34, vo_e;
@@ -158,15 +172,7 @@ module sieve_model (
     a   = 1.0 - eps;
     q12 = cg1 * v1 + cg2 * v2 + c6 * (v2 - vo);
     q34 = cg3 * v3 + cg4 * v4 + c5 * (v4 - vo);
-    v34 = (q34 + c5 * (a * os + eps * vo)) / (cg3 + cg4 + c5 * (1.0 - a * g));
-    vo_e = a * (g * v34 + os) + eps * vo;
-    // with the curve, node 34's charge and the output meet by iteration (C5 couples them weakly: 20 steps
-    // leave nothing)
-    if (curved && !cal)
-      repeat (20) begin
-        vo_e = a * amplifier(v34, g, os) + eps * vo;
-        v34 = (q34 + c5 * vo_e) / (cg3 + cg4 + c5);
-      end
+    follow(q34, cg3 + cg4, g, os, a, eps, vo, curved && !cal, v34, vo_e);
     v12 = (q12 + c6 * vo_e) / (cg1 + cg2 + c6);
     v1 = v12;
     v2 = v12;
@@ -190,13 +196,7 @@ module sieve_model (
       vo_e = a * (g * v4n + os) + eps * vo;
     end else begin
       q4 = cg4 * v4 + c5 * (v4 - vo);
-      v4n = (q4 + c5 * (a * os + eps * vo)) / (cg4 + c5 * (1.0 - a * g));
-      vo_e = a * (g * v4n + os) + eps * vo;
-      if (curved)
-        repeat (20) begin
-          vo_e = a * amplifier(v4n, g, os) + eps * vo;
-          v4n = (q4 + c5 * vo_e) / (cg4 + c5);
-        end
+      follow(q4, cg4, g, os, a, eps, vo, curved, v4n, vo_e);
     end
     q23 = cg2 * v2 + c6 * (v2 - vo) + cg3 * v3;
     v23 = (q23 + c6 * vo_e) / (cg2 + c6 + cg3);
