@@ -947,6 +947,9 @@ each other, CPU from `rusage` and `time`):
   4 % more CPU than those of 0f7a42a (response 4,650 s against 4,479 s) and R 5 % more: the machine, not the tree.
   So release 3 whole costs about 18 R counted against R measured alone beside the run, and about 16.7 R against the
   morning's R, whose CI run ran at 494 % of a core against 585 % here.
+- The clean-clone CI run of commit 3325816 (the model's two node-meeting blocks made one task; figures unchanged),
+  the same afternoon, took 19 min 30 s and 6,630 CPU-s (user 6,569 s, system 61 s), exit status 0, with every figure
+  of 477a0c2's; no R was measured beside it (by 477a0c2's 375.2 s, 17.7 R).
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
