@@ -36,7 +36,7 @@ runs them with the calibration logic in Icarus, at the corner's process, supply 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
 | Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99998 | 1.0096 | 0.99125 | 0.9952 to 0.9993 (tt), 1.0064 to 1.0102 (ss_cold), 0.9873 to 0.9911 (ff_hot) |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 |
+| Passband gain at 50 kHz (dB), from a 400 mV differential one-period pulse (twice the full scale's 200 mV peak) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 |
 | Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.96 | 28.96 | 28.939 to 28.981 |
 | Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 96.2 | 99.1 | 95.0 | 64.3 to 84.1 (tt), 64.7 to 76.8 (ss_cold), 61.2 to 72.4 (ff_hot) |
 | THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.38 | | | |
@@ -178,11 +178,13 @@ the architecture's 0.55 % (bench amp_gain, row trim_monotonic).
 
 The filter's runs simulate Magic's extraction (capacitance only) with the parallel fingers of each device merged
 into one device, and the dummies whose terminals are all on one net left out (580 fingers into 58 devices; `make
-extracted`). Merging keeps every capacitance and each device's total W, L and junction areas. The kit draws the
-threshold and mobility mismatch with a spread that falls with a device's total area, so a merged bit draws the
-spread of its units' sum; its dW and dL draws are per instance, so a merged bit takes one draw for all its units
-where separate units would average theirs. For bit 5 that is 0.07 % of current from dL in place of 0.01 % and
-0.004 % from dW in place of 0.02 %, beside about 0.2 % from the threshold, so no figure moves by it.
+extracted`). Merging keeps Magic's wiring capacitance and each device's total W, L and junction areas, but not its
+gate capacitance: the kit's MOS model gives a merged device (`ng` fingers, `pre_layout=0`) less gate capacitance
+than the same fingers as extracted (106.5 against 125.2 fF for the input pair's ten 5.2/0.3 um fingers at tt), so
+the merged netlist has less gate capacitance than the extraction and reads the cutoff high. The kit draws the threshold and mobility mismatch with a spread that falls with a
+device's total area, so a merged bit draws the spread of its units' sum; its dW and dL draws are per instance, so a
+merged bit takes one draw for all its units where separate units would average theirs: for bit 5, 0.07 % of current
+from dL in place of 0.01 % and 0.004 % from dW in place of 0.02 %, beside about 0.2 % from the threshold.
 signoff compares this netlist with the schematic before each run: a copy with one unit's gate moved from VBN to VBP
 was refused ("not an extraction of this cell").
 
@@ -220,7 +222,8 @@ model's code (benches/model_check.sp, as long as the untrimmed bench) and prints
 The model finds the codes that the transistor filter's own search finds (32, 29 and 36; Results). It leaves out the
 switches' charge injection and clock feedthrough, the amplifier's curvature beyond its chord gain at +-Vcal, and the
 difference between the halves; its passband is G's (-0.25, -0.22 and -0.27 dB at 50 kHz), where the transistors read
--0.09, -0.34 and -0.09 dB at the same codes. The switches' charge that follows the signal is the likely cause of
+-0.09, -0.34 and -0.09 dB at the same codes, both from a 400 mV differential one-period pulse (twice the full
+scale's 200 mV peak). The switches' charge that follows the signal is the likely cause of
 both that and the model's cutoff lying 0.3 % to 0.5 % low; it was not taken apart (doc/design-notes.md, Model). The project row model_cutoff
 holds the model's own calibrated cutoff, its transistor run skipped, within the stretch row's 2 % at every corner
 (0.98614 to 1.00557 MHz); the planted fault ladder_k_taps (tests/cases/fault_ladder_k_taps.patch: the ladder's k taps

@@ -1,8 +1,8 @@
 # hibernal-sieve: datasheet
 
 A fully differential second-order switched-capacitor lowpass filter for the analog baseband of a narrowband
-receiver, a hard IP block on IHP SG13G2. Cutoff 1.0 MHz at a 40 MHz clock, held within 5 % (within 2 % in every transistor run
-made) at every corner by a gain calibration that runs at start-up. One 1.2 V rail, shared with the modem's logic.
+receiver, a hard IP block on IHP SG13G2. Cutoff 1.0 MHz at a 40 MHz clock, held within 5 % at every corner by a
+gain calibration that runs at start-up. One 1.2 V rail, shared with the modem's logic.
 
 Sources of the figures. *Transistors*: the whole filter in ngspice at the corner's process, supply and
 temperature, every leaf a kit-device schematic except the amplifier with its trim DAC, which is its Magic layout
@@ -85,7 +85,7 @@ rows of the specification are met (CI 8c5125e).
 |---|---|---|---|---|---|---|
 | Cutoff after calibration (MHz) | 0.95 to 1.05 (stretch 0.98 to 1.02) | 0.99998 | 1.0096 | 0.99125 | 0.9873 to 1.0102 | transistors, CI 8c5125e |
 | Cutoff before calibration, trim at code 32 (error, %) | reported | -0.01 | +1.83 | -2.07 | | transistors, CI 8c5125e |
-| Passband gain at 50 kHz (dB) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 | transistors, CI 8c5125e |
+| Passband gain at 50 kHz (dB), from a 400 mV differential one-period pulse (twice the full scale's 200 mV peak) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 | transistors, CI 8c5125e |
 | Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.96 | 28.96 | 28.94 to 28.98 | transistors, CI 8c5125e |
 | Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 96.2 | 99.1 | 95.0 | 61.2 to 84.1 | transistors, CI 8c5125e |
 | THD, 400 mVpp differential at 200 kHz (dB) | at most -50 at tt | -79.38 | -54.85 | -68.97 | | transistors: CI 8c5125e (tt), THD corners |
