@@ -1,9 +1,11 @@
 * model block run: the amplifier with its trim and bias, for G(code), its input and output capacitance and its offset
 * model/model_bench.py puts the corner's header and netlist (the drawn amplifier extracted) ahead of this text. The
 * reference's levels at the amplifier's inputs in calibration (VCALP, VCALN) come from the ladder's block run: the
-* bench sets vcalp and vcaln ahead of this text, and curve_code (-1 for the runs at every code).
+* bench sets vcalp and vcaln ahead of this text, curve_code (-1 for the runs at every code) and gains_run (0 skips
+* the runs at every code, for the input and output figures at code 32 alone: the bench amp_netlist).
 .param vcm=0.75
 .csparam curve_run={curve_code}
+.csparam codes_run={gains_run}
 .csparam level_vdd={vdd}
 .csparam level_vcm={vcm}
 .csparam level_vcalp={vcalp}
@@ -99,6 +101,9 @@ end
 * at every code: G, the small-signal differential gain at 1 kHz with the inputs at the reference's CM, and the chord
 * gain with the inputs at +Vcal and at -Vcal (the calibration's levels), whose even part is the output offset
 let c = 0
+if codes_run = 0
+  let c = 64
+end
 while c < 64
   foreach bit 0 1 2 3 4 5
     let vbit = level_vdd * (floor(c / 2^$bit) - 2 * floor(c / 2^($bit + 1)))

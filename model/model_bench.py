@@ -126,7 +126,7 @@ def block_runs(folder, header, netlist):
 
     amp = spice(folder, "amp_block",
                 block_deck(header, netlist, ROOT / "model/amp_block.sp", "model: the amplifier with its trim",
-                           f".param vcalp={vcalp:.9g} vcaln={vcaln:.9g} curve_code=-1\n"))
+                           f".param vcalp={vcalp:.9g} vcaln={vcaln:.9g} curve_code=-1 gains_run=1\n"))
     codes = range(64)
     gains = require(amp, [f"gain_{code}" for code in codes], "amp_block")
     chords = require(amp, [f"gain_cal_{code}" for code in codes], "amp_block")
@@ -177,7 +177,7 @@ def amp_curve(folder, header, netlist, params, code):
     found = spice(folder, "amp_curve",
                   block_deck(header, netlist, ROOT / "model/amp_block.sp", "model: the amplifier's curve",
                              f".param vcalp={params['vcalp']:.9g} vcaln={params['vcaln']:.9g} "
-                             f"curve_code={code}\n"))
+                             f"curve_code={code} gains_run=1\n"))
     points = range(CURVE_POINTS)
     inputs = np.array(require(found, [f"curve_in_{n}" for n in points], "amp_curve"))
     outputs = np.array(require(found, [f"curve_out_{n}" for n in points], "amp_curve"))
