@@ -55,7 +55,8 @@ xschem/sieve_trim_array.sch: xschem/trim_array.py
 build/xschem/sieve_amp_trim.spice: xschem/sieve_trim_array.sch xschem/sieve_trim_array.sym
 
 # the netlist that the filter's runs simulate: Magic's extraction (signoff extract, capacitance only) with the
-# parallel fingers of each device merged (layout/merge_parallel.py), which signoff checks against the schematic
+# parallel fingers of each device joined as one instance with the multiplier m (layout/merge_parallel.py), which the
+# kit's model evaluates as the fingers apart (bench amp_netlist) and signoff checks against the schematic
 extracted: build/extracted/sieve_amp_trim.merged.spice
 
 build/extracted/sieve_amp_trim.merged.spice: build/layout/sieve_amp_trim.gds build/xschem/sieve_amp_trim.spice \

@@ -1,16 +1,26 @@
 #!/usr/bin/env python3
-"""Merges the parallel fingers of Magic's extraction of sieve_amp_trim into one device each, for simulation.
+"""Joins the parallel fingers of Magic's extraction of sieve_amp_trim into one instance each, for simulation.
 
 Magic extracts every finger and every trim unit as its own MOS: 580 devices against the schematic's 228 instances,
-which more than doubles the filter's simulation time. MOS lines with the same model, gate, bulk, drain-source pair
-(either way round), L and W per finger are one device here: W, NG and the junction areas and perimeters add up.
+which makes the filter's runs several times longer. MOS lines with the same model, gate, bulk, drain-source pair
+(either way round), L, W and NG are one instance here, with the multiplier m set to the number of fingers joined and
+W, L and NG those of one finger; its AD, AS, PD and PS are the fingers' mean (the drain and source areas of the
+fingers summed, then divided by m), so that the junctions add up to the fingers'. The kit's MOS model multiplies
+every current, charge and junction of an instance by m, so the joined instance is the same fingers side by side to
+the model, gate capacitance and all. (Joined as one wide device with NG fingers, as this script did before, it is
+not: the kit's model gives such a device less gate capacitance than the fingers apart, 106.5 against 125.2 fF for
+the input pair's ten 5.2/0.3 um fingers at tt.) The bench amp_netlist holds the result to Magic's extraction as
+written.
+
+Mismatch: the kit draws a device's threshold and mobility mismatch with a spread of 1/sqrt(m*l*w), so a joined
+instance draws the spread of its fingers' sum, as the fingers apart average theirs. Its dW and dL draws (4 nm and
+2 nm) are one for the instance, applied to every finger, where fingers apart would average theirs: for bit 5 of the
+trim (32 units of 3.2/3 um), 0.125 % of current from dW in place of 0.022 %, and 0.067 % from dL in place of
+0.012 %, beside 0.22 mV of threshold. The mismatch samples' W and L spread is therefore wider than the extraction's.
+
 Every other line (resistors, capacitors, the subcircuit's frame) is kept as it is, so all of Magic's capacitance
-stays. The kit draws a device's threshold and mobility mismatch with a spread of 1/sqrt(m*l*w) of its total W, so
-for those a merged device draws the spread of the sum of its fingers. Its dW and dL draws (4 nm and 2 nm) are per
-instance, so a merged trim bit takes one draw for all its units where separate units would average theirs: for
-bit 5, 0.07 % of current from dL in place of 0.01 %, and 0.004 % from dW in place of 0.02 %, beside about 0.2 % from
-the threshold. Dummies with every terminal on one net (MOS and resistors) are left out: no voltage ever lies across
-them, so they carry no current and no charge moves in them.
+stays. Dummies with every terminal on one net (MOS and resistors) are left out: no voltage ever lies across them, so
+they carry no current and no charge moves in them.
 
     python3 layout/merge_parallel.py IN.spice OUT.spice
 """
@@ -70,24 +80,26 @@ def merge(text):
                 if k not in params:
                     raise ValueError(f"{name}: no {k}")
             ng = int(round(value(params.get("ng", "1"))))
-            w = value(params["w"])
-            key = (model, g, b, tuple(sorted((d, s))), round(value(params["l"]) * 1e9), round(w / ng * 1e9))
+            m = value(params.get("m", "1"))
+            if m <= 0 or m != round(m):
+                raise ValueError(f"{name}: m={params['m']} is not a whole number of devices")
+            key = (model, g, b, tuple(sorted((d, s))), round(value(params["l"]) * 1e9),
+                   round(value(params["w"]) * 1e9), ng)
             swapped = (d, s) != key[3]
             if key not in groups:
-                groups[key] = {"name": name, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
+                groups[key] = {"name": name, "m": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
                                "extra": {k: v for k, v in params.items()
-                                         if k not in ("w", "l", "ng", "ad", "as", "pd", "ps")}}
+                                         if k not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps")}}
                 order.append(key)
                 kept.append(("mos", key))
             grp = groups[key]
-            grp["w"] += w
-            grp["ng"] += ng
+            grp["m"] += int(m)
             for a, bb in (("ad", "as"), ("pd", "ps")):
                 x, y = value(params.get(a, "0")), value(params.get(bb, "0"))
                 if swapped:
                     x, y = y, x
-                grp[a] += x
-                grp[bb] += y
+                grp[a] += m * x
+                grp[bb] += m * y
         elif words and words[0][0] in "Xx" and len(words) >= 6 and any(m in words for m in MOS):
             raise ValueError(f"{words[0]}: a MOS line not in the form NAME D G S B MODEL KEY=VALUE...")
         else:
@@ -97,12 +109,14 @@ def merge(text):
         if kind == "line":
             out.append(item)
             continue
-        model, g, b, (d, s), l_nm, _ = item
+        model, g, b, (d, s), l_nm, w_nm, ng = item
         grp = groups[item]
+        m = grp["m"]
         extra = "".join(f" {k}={v}" for k, v in grp["extra"].items())
-        out.append(f"{grp['name']} {d} {g} {s} {b} {model} w={grp['w'] * 1e6:.6g}u l={l_nm / 1000:g}u ng={grp['ng']}"
-                   f" ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p pd={grp['pd'] * 1e6:.6g}u"
-                   f" ps={grp['ps'] * 1e6:.6g}u{extra}")
+        out.append(f"{grp['name']} {d} {g} {s} {b} {model} w={w_nm / 1000:g}u l={l_nm / 1000:g}u"
+                   + (f" ng={ng}" if ng != 1 else "") + f" m={m}"
+                   f" ad={grp['ad'] / m * 1e12:.6g}p as={grp['as'] / m * 1e12:.6g}p pd={grp['pd'] / m * 1e6:.6g}u"
+                   f" ps={grp['ps'] / m * 1e6:.6g}u{extra}")
     n_in = sum(1 for l in lines if len(l.split()) >= 6 and l.split()[5] in MOS)
     return "\n".join(out) + "\n", n_in, len(order), dropped
 
@@ -114,10 +128,10 @@ def main(argv):
         text = f.read()
     merged, n_in, n_out, dropped = merge(text)
     with open(argv[2], "w") as f:
-        f.write(f"* {argv[2]}: written by layout/merge_parallel.py from {argv[1]} ({n_in} MOS fingers -> {n_out} devices,"
+        f.write(f"* {argv[2]}: written by layout/merge_parallel.py from {argv[1]} ({n_in} MOS fingers -> {n_out} instances,"
                 f" {dropped} dummies on one net left out)\n")
         f.write(merged)
-    print(f"{argv[2]}: {n_in} MOS fingers merged into {n_out} devices; {dropped} dummies on one net left out")
+    print(f"{argv[2]}: {n_in} MOS fingers joined into {n_out} instances (m); {dropped} dummies on one net left out")
 
 
 if __name__ == "__main__":

@@ -29,9 +29,9 @@ xc1 N1 VSS cap_cmim w=14.33u l=14.33u
 * C2 0.15 pF target less C6's top-plate parasitic and the switch junctions
 xc2 N2 VSS cap_cmim w=9.20u l=9.20u
 xc3 N3 VSS cap_cmim w=14.33u l=14.33u
-* C4 1.0 pF target less the amplifier input and the switch junctions; 23.75 um centres the calibrated cutoff at tt
-* with the four-finger level shifters (0.98679 MHz at 24.00 um)
-xc4 N4 VSS cap_cmim w=23.75u l=23.75u
+* C4 1.0 pF target less the amplifier input and the switch junctions; 23.40 um centres the calibrated cutoff at tt
+* with the amplifier's input capacitance as the extraction gives it, 118 fF a side (0.98186 MHz at 23.75 um)
+xc4 N4 VSS cap_cmim w=23.40u l=23.40u
 * C5 small: it drops out near G = 1 and only absorbs the amplifier's input-to-output capacitance
 xc5 N4 OUT cap_cmim w=5.60u l=5.60u
 * C6 2.5 pF, bottom plate on the output (the low-impedance side)

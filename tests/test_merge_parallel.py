@@ -1,4 +1,4 @@
-"""Tests of layout/merge_parallel.py: parallel fingers of Magic's extraction merged into one device."""
+"""Tests of layout/merge_parallel.py: parallel fingers of Magic's extraction joined into one instance (m)."""
 import importlib.util
 import pathlib
 
@@ -20,21 +20,38 @@ def param(words, key):
     return mp.value([w for w in words if w.startswith(key + "=")][0].split("=", 1)[1])
 
 
-def test_three_fingers_one_device():
+def test_three_fingers_one_instance():
+    print("three 3.2/3 um fingers on OUT/VSS, one written source first, become one instance with m=3")
     merged, n_in, n_out, dropped = mp.merge(CASE.read_text())
     assert (n_in, n_out, dropped) == (8, 4, 3)
     d = devices(merged)
     x1 = d["X1"]
-    # three fingers of 3.2 um on OUT/VSS, one of them written source first: W and NG add up
-    assert param(x1, "w") == pytest.approx(9.6e-6)
-    assert param(x1, "ng") == 3
+    # W and L are one finger's, NG is not written (1), m counts the fingers
+    assert param(x1, "w") == pytest.approx(3.2e-6)
     assert param(x1, "l") == pytest.approx(3e-6)
-    # drain areas: 1p + 1p + 2p (X3 has its drain on VSS, so its as counts as ad)
-    assert param(x1, "ad") == pytest.approx(4e-12)
-    assert param(x1, "as") == pytest.approx(3e-12 + 3e-12 + 0.5e-12)
-    # the finger of another length stays apart, as does the PMOS
-    assert param(d["X4"], "w") == pytest.approx(3.2e-6)
+    assert param(x1, "m") == 3
+    assert not any(w.startswith("ng=") for w in x1)
+    # the junctions add up to the fingers' and are written as their mean: drain 1p + 1p + 2p (X3 has its drain on
+    # VSS, so its as counts as ad), source 3p + 3p + 0.5p, perimeters 7u + 7u + 8u and 9u + 9u + 2u
+    assert 3 * param(x1, "ad") == pytest.approx(4e-12)
+    assert 3 * param(x1, "as") == pytest.approx(6.5e-12)
+    assert 3 * param(x1, "pd") == pytest.approx(22e-6)
+    assert 3 * param(x1, "ps") == pytest.approx(20e-6)
+    assert "pre_layout=0" in x1
+    # the finger of another length stays apart, as does the PMOS, each with m=1
+    assert param(d["X4"], "w") == pytest.approx(3.2e-6) and param(d["X4"], "m") == 1
     assert "X5" in d
+
+
+def test_fingers_with_ng_or_m_keep_them():
+    print("an instance that already has ng=2 joins only its like and keeps ng; one with m=2 counts twice")
+    text = CASE.read_text().replace("X2 OUT VBN VSS VSS sg13_lv_nmos ad=1p", "X2 OUT VBN VSS VSS sg13_lv_nmos ng=2 ad=1p")
+    d = devices(mp.merge(text)[0])
+    assert param(d["X1"], "m") == 2 and param(d["X2"], "ng") == 2 and param(d["X2"], "m") == 1
+    text = CASE.read_text().replace("X2 OUT VBN VSS VSS sg13_lv_nmos ad=1p", "X2 OUT VBN VSS VSS sg13_lv_nmos m=2 ad=1p")
+    x1 = devices(mp.merge(text)[0])["X1"]
+    assert param(x1, "m") == 4
+    assert 4 * param(x1, "ad") == pytest.approx(1e-12 + 2 * 1e-12 + 2e-12)
 
 
 def test_other_lines_kept():
@@ -62,6 +79,8 @@ def test_garbled_inputs_fail():
         mp.merge(CASE.read_text().replace("ad=1p", "ad=one"))          # a value that is no number
     with pytest.raises(ValueError):
         mp.merge(CASE.read_text().replace("l=3u pre", "l=3u junk pre", 1))
+    with pytest.raises(ValueError):
+        mp.merge(CASE.read_text().replace("l=3u pre", "l=3u m=1.5 pre", 1))  # half a device
 
 
 def test_missing_file_fails(tmp_path):

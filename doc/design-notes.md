@@ -725,6 +725,47 @@ search skipped (TRIM_OVR at the reset code 32, the code that the search finds at
 run ending at 7.7 us: THD -79.638 dB against -79.439 dB with the search, in 399 CPU-s against 600 to 797 s. That
 saves about 3 % of a CI run, short of what a slowed machine adds. Not tried: the fault on a shorter run.
 
+## Extracted amplifier: fingers joined by m (review case R28)
+
+**Symptom.** The netlist that the filter's runs simulated, Magic's extraction with each device's fingers merged by
+layout/merge_parallel.py, gave the amplifier 93.32 fF of input capacitance a side at code 32 at tt, where Magic's
+extraction as written gives 117.98 fF: -20.9 % (-21.3 % at ss_cold, -20.3 % at ff_hot), and its output capacitance
+176.2 against 202.4 fF (-13.0 %), its output resistance the same (bench amp_netlist, added for this, `signoff sim
+signoff/sieve.toml amp_netlist --corner tt,ss_cold,ff_hot --samples 0` on the tree of commit a0f311f). The network
+takes the amplifier's input into node 4, so the cutoff read high. No run had compared the two netlists; signoff's
+check that the netlist is an extraction of the cell compares connectivity and sizes, not how the model evaluates it,
+and the model's amplifier block run took its capacitances from the same merged netlist, so row model_agreement
+compared two runs that shared the error.
+
+**Cause.** The merge wrote each group of fingers as one device of the summed W with NG fingers. The kit's MOS model
+(sg13g2_moslv_parm.lib) divides the outer fringe capacitance by NG (cfrw = 2e-16/ng for the lv NMOS), so a device of
+NG fingers carries one finger's fringe where NG fingers apart carry one each. A deck of the input pair's half at tt
+(gate 0.75 V, drain 0.8 V, source 0.25 V, AC at 1 MHz; ten 5.2/0.3 um fingers with their extracted junctions, run
+here apart, as one device with NG = 10, and as one instance with m = 10) read Cgg 125.15, 106.47 and 125.15 fF, and
+the same drain current, 768.774 uA, in all three.
+
+**Fix.** layout/merge_parallel.py joins each group as one instance with the multiplier m, one finger's W, L and NG,
+and the fingers' junction areas and perimeters as their mean; the kit's model multiplies every current, charge and
+junction of an instance by m. The bench amp_netlist then reads the same input capacitance, output capacitance and
+output resistance on both netlists at the three corners (0 % to the digits printed: 117.98, 115.04 and 122.00 fF)
+with the same 58 instances, so a run costs what it did. Simulating the 498 fingers apart would have been the other
+mend; with the 574 of the first extraction a response run took more than 19 minutes against about 3.5 (Extracted
+amplifier in the filter's runs, above).
+
+On the joined netlist with C4 as it was (23.75 um), `signoff sim signoff/sieve.toml response model --corner
+tt,ss_cold,ff_hot --samples 0` on a copy of the tree of this change read the calibrated cutoff 0.98186, 0.99289 and
+0.97146 MHz (codes 32, 29 and 36, every binding row met), against 0.99998, 1.0096 and 0.99125 MHz on the merged
+netlist: 1.8 % lower at each corner. The model's own cutoff read 0.97845, 0.98899 and 0.96649 MHz, so row
+model_cutoff (0.98 to 1.02) failed at tt and ff_hot; the model still lay 0.33 %, 0.38 % and 0.51 % below the
+transistors. C4 from 23.75 to 23.40 um a side (825.1 fF in place of 849.9 fF at tt, about the 24.7 fF that the
+amplifier's input gained) re-centres the cutoff: 1.0000 MHz at tt, the model 0.99659 MHz (the same command at tt, a
+copy with that C4). The figures of README, Results and of doc/datasheet.md are the runs with it.
+
+Under mismatch the joined instance draws the threshold and mobility spread of its fingers' sum (the kit's
+1/sqrt(m W L)), as the fingers apart average theirs, but its dW and dL draws are one for all its fingers: a trim
+bit's W and L spread is one unit's, wider than the extraction's by the square root of its units (README, Drawn
+amplifier). The merged netlist had drawn dW on the summed W, narrower than the extraction's.
+
 ## Signal and reference CM apart (review case R21)
 
 The port table lets INP/INN and VREFP/VREFN each sit anywhere in 0.75 +- 0.03 V; the search sets G at the
