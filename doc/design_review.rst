@@ -3,7 +3,7 @@ Design review: findings and what closes them
 
 The plan was reviewed before any circuit was drawn (ten findings, R1 to R10); a reading of the plan and the
 specification between the rounds found three more (R11 to R13), a second round read the first release as
-built (R14 to R20), and a third round read release 2 as built, with the drawn amplifier (R21 to R27). The findings and fixes are those of the project's design review (first, second and third round);
+built (R14 to R20), and a third round read release 2 as built, with the drawn amplifier (R21 to R27); R28 is a finding filed on release 3. The findings and fixes are those of the project's design review (first, second and third round);
 each row here names the test or run that shows the finding closed, and its state. "Open" means that the run exists
 but the figure is not yet met, or not yet measured at every corner. Severity: *high* would make the filter miss a
 row of the specification, or a row pass on what was not the circuit; *medium* would leave a case untested or a
@@ -285,3 +285,9 @@ bench at one corner on the tree of the commit that made the change.
      - tests/cases/latch_search_cut.patch on a copy: failed_steps = 20 at tt (0 on the tree);
        tests/test_trim_range.py refuses each flag
      - Closed
+   * - R28
+     - high
+     - Filter runs simulated fingers merged with NG: 21 % less amplifier input capacitance, cutoff 1.8 % high
+     - Fingers joined by m; C4 23.40 um
+     - Row amp_netlist_cin (bench amp_netlist)
+     - Closed: 0.00 % at three corners (tree of 23ed47c)

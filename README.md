@@ -24,31 +24,32 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/sieve.toml` on the tree of commit eab6e4c (its
-report.json and each run's post.log), with the whole-filter runs at reltol 4e-4 (Run times, below); the clean-clone
-CI runs of commits 689041d and 8c5125e read every one of them again, with the model's, the logic's and the flow's
-rows that they added. doc/datasheet.md holds the same figures with THD at all three corners, the model's records,
-power by block and the curves. The amplifier with its trim DAC is simulated as drawn: Magic's
-extraction of layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers merged (Drawn amplifier, below).
-Every other leaf is its schematic (netlisted from xschem, kit devices, estimated wire and plate loads). ngspice
-runs them with the calibration logic in Icarus, at the corner's process, supply and temperature.
+Every figure below is from one run of `make test` (`signoff run` on signoff/amp.toml and signoff/sieve.toml) on a
+copy of the tree of commit 23ed47c (its report.json and each run's post.log), with the whole-filter runs at reltol
+4e-4 (Run times, below). doc/datasheet.md holds the same figures with THD at all three corners, the model's records,
+power by block and the curves. The amplifier with its trim DAC is simulated as drawn: Magic's extraction of
+layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers joined by the multiplier m, which the kit's model
+evaluates as the fingers apart (Drawn amplifier, below). Every other leaf is its schematic (netlisted from xschem,
+kit devices, estimated wire and plate loads). ngspice runs them with the calibration logic in Icarus, at the
+corner's process, supply and temperature.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 | 0.99998 | 1.0096 | 0.99125 | 0.9952 to 0.9993 (tt), 1.0064 to 1.0102 (ss_cold), 0.9873 to 0.9911 (ff_hot) |
-| Passband gain at 50 kHz (dB), from a 400 mV differential one-period pulse (twice the full scale's 200 mV peak) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 |
-| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.96 | 28.96 | 28.939 to 28.981 |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 96.2 | 99.1 | 95.0 | 64.3 to 84.1 (tt), 64.7 to 76.8 (ss_cold), 61.2 to 72.4 (ff_hot) |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -79.38 | | | |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 | 1.0000 | 1.0114 | 0.9892 | 0.9953 to 0.9992 (tt), 1.0083 to 1.0119 (ss_cold), 0.9853 to 0.9893 (ff_hot) |
+| Passband gain at 50 kHz (dB), from a 400 mV differential one-period pulse (twice the full scale's 200 mV peak) | -0.5 to 0.5 | -0.093 | -0.334 | -0.086 | -0.372 to -0.066 |
+| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.94 | 28.97 | 28.933 to 28.983 |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 95.9 | 98.7 | 94.8 | 62.9 to 79.3 (tt), 65.4 to 78.6 (ss_cold), 60.9 to 72.6 (ff_hot) |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 | -78.64 | | | |
 | Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 |
 | Supply current while filtering (mA, logic excluded; the limit holds at tt) | at most 0.83 | 0.599 | 0.454 | 0.755 | 0.596 to 0.606 (tt) |
-| Step overshoot (%) | at most 20 | 2.26 | 2.42 | 2.07 | 2.00 to 2.43 |
-| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.129 | 0.112, 0.149 | 0.079, 0.113 | |
-| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 61.9 | | | |
-| Cutoff error before trim, code 32 (%, reported) | | -0.01 | +1.83 | -2.07 | |
-| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9970 | | 0.9883 | |
-| Model against transistors, calibrated cutoff (%, bench model; README, Model) | at most 3 | 0.34 | 0.38 | 0.50 | |
-| The model's calibrated cutoff (MHz, the project's row model_cutoff) | 0.98 to 1.02 | 0.99648 | 1.00557 | 0.98614 | |
+| Step overshoot (%) | at most 20 | 2.26 | 2.44 | 2.06 | 1.99 to 2.44 |
+| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.130 | 0.114, 0.150 | 0.078, 0.113 | |
+| In-band noise, an estimate from .noise and kT/C (uVrms, stretch) | at most 150 | 61.6 | | | |
+| Cutoff error before trim, code 32 (%, reported) | | -0.01 | +2.01 | -2.27 | |
+| Cutoff after a search with VDD 1 % low (MHz, the project's row for review case R11) | 0.95 to 1.05 | 0.9971 | | 0.9862 | |
+| The amplifier's input capacitance at code 32, the filter's netlist against Magic's extraction as written (%, the project's row amp_netlist_cin) | at most 1 | 0.00 | 0.00 | 0.00 | |
+| Model against transistors, calibrated cutoff (%, bench model; README, Model) | at most 3 | 0.33 | 0.38 | 0.49 | |
+| The model's calibrated cutoff (MHz, the project's row model_cutoff) | 0.98 to 1.02 | 0.99659 | 1.00748 | 0.98420 | |
 | Logic: failed checks of the self-checking bench around the model (Icarus) | 0 | 0 | | | |
 | Logic: unknown outputs after reset (Icarus, around the model) | 0 | 0 | | | |
 | Logic: failed checks of the RTL testbench (the project's row) | 0 | 0 | | | |
@@ -56,18 +57,19 @@ runs them with the calibration logic in Icarus, at the corner's process, supply 
 | Worst setup and hold slack at the kit's slow and fast corners, 5 % derates (ns) | at least 0 | 7.416, 0.118 | | | |
 
 The trim codes found were 31 to 33 at tt, 28 to 31 at ss_cold and 35 to 37 at ff_hot (32, 29 and 36 in the nominal
-runs), and SAT stayed low in all 18 (row search_in_range, review case R26). The bias reaches 0.1 % of its final
-current within 0.275 us at every corner and both temperatures (startup bench, settle_0p1_us). The supply rejection
-of the nominal runs, 95 to 99 dB, is that of the drawn halves as mirror images (Drawn amplifier, below); the
-mismatch samples read 61 to 84 dB, set by the devices' random mismatch, not the drawing. The blocks at the crossings
-of the specification's ranges are in doc/design-notes.md, Crossings.
+runs), and SAT stayed low in all 18 (row search_in_range, review case R26). Every one of the 18 calibrated cutoffs
+lies within 2 % (0.9853 to 1.0119 MHz; the stretch row cutoff_2pct). The bias reaches 0.1 % of its final current
+within 0.281 us at every corner and both temperatures (startup bench, settle_0p1_us). The supply rejection of the
+nominal runs, 94.8 to 98.7 dB, is that of the drawn halves as mirror images (Drawn amplifier, below); the mismatch
+samples read 61 to 79 dB, set by the devices' random mismatch, not the drawing. The blocks at the crossings of the
+specification's ranges are in doc/design-notes.md, Crossings.
 
 The amplifier alone (`make amp-gain`, i.e. `signoff sim signoff/sieve.toml amp_gain`, nominal, on the extracted
-amplifier, the tree of commit eab6e4c) gives G = 0.9723 at code 32 at tt, 0.8794 at code 0 and 1.1001 at code 63
-(-9.3 % and +13.4 % of k), a largest step of 0.528 % of G with every step rising, and 535 uA with its trim DAC and
-37 uA of bias; G at code 32 is 0.9839 at ss_cold and 0.9580 at ff_hot. Its differential output per volt of supply at
-2 MHz is -106.3, -104.5 and -103.5 dB at codes 32, 27 and 37 (tt). The supply current row is measured with the
-logic in Icarus, which draws nothing there.
+amplifier, a copy of the tree of commit 23ed47c, at tt, ss_cold and ff_hot) gives G = 0.9723 at code 32 at tt,
+0.8794 at code 0 and 1.1001 at code 63 (-9.3 % and +13.4 % of k), a largest step of 0.528 % of G with every step
+rising, and 535 uA with its trim DAC and 37 uA of bias; G at code 32 is 0.9839 at ss_cold and 0.9580 at ff_hot. Its
+differential output per volt of supply at 2 MHz is -106.3, -104.5 and -103.5 dB at codes 32, 27 and 37 (tt). The
+supply current row is measured with the logic in Icarus, which draws nothing there.
 
 ## Using it
 
@@ -85,7 +87,7 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 |---|---|
 | `make` | Netlists the leaf cells, draws and extracts the amplifier with its trim, compiles the logic, and runs the whole filter at typical once, with no mismatch sample (the response bench, `--samples 0`), printing its figures |
 | `make layout` | Runs layout/sieve_amp_trim.tcl in Magic: build/layout/sieve_amp_trim.gds, and the layout figures it prints (largest N+-to-tie distance, least space beside a wide line, size) |
-| `make extracted` | Magic's extraction of the drawn amplifier (`signoff extract`, capacitance only) with each device's parallel fingers merged by layout/merge_parallel.py: the netlist that the filter's runs simulate |
+| `make extracted` | Magic's extraction of the drawn amplifier (`signoff extract`, capacitance only) with each device's parallel fingers joined into one instance with the multiplier m by layout/merge_parallel.py: the netlist that the filter's runs simulate |
 | `make layout-png` | Redraws doc/sieve_amp_trim_layout.png from the GDS (KLayout) |
 | `make mismatch` | The response bench at typical with the rows' mismatch samples |
 | `make test` | What CI runs: the measurement and logic tests, then `signoff run` on signoff/amp.toml and on signoff/sieve.toml (every corner and mismatch sample), after printing `signoff/pending` |
@@ -111,7 +113,7 @@ and `SIGNOFF PARTIAL` that `--only` left checks out. `make test` fails if either
 | INP, INN | in | CM 0.75 +- 0.03 V, full scale 400 mVpp differential; driven from 1 kOhm with 0.2 pF |
 | OUTP, OUTN | out | valid at the fall of PHI1; CM 0.80 V; load 0.5 pF each |
 | PHI1, PHI2 | in | two non-overlapping phases: period 25.0 ns, each high 11.5 ns, gaps 1.0 ns at the 50 % points |
-| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm. The search sets the gain at this CM, so a signal CM above the reference's raises fc by 0.24 % per 10 mV at ss_cold and 0.15 % per 10 mV at ff_hot (`make cm-apart`, doc/design-notes.md, Signal and reference CM apart): 60 mV apart, fc is 2.3 % high at ss_cold |
+| VREFP, VREFN | in | calibration reference: a CM of 0.75 +- 0.03 V, +- 100 mV (200 mV differential), through 500 Ohm. The search sets the gain at this CM, so a signal CM above the reference's raises fc by 0.24 % per 10 mV at ss_cold and 0.14 % per 10 mV at ff_hot (`make cm-apart`, doc/design-notes.md, Signal and reference CM apart): 60 mV apart, fc is 2.7 % high at ss_cold |
 | RSTN | in | active low; may rise only 0.5 us after VDD is within 1 % of its final value and inside 1.14 to 1.26 V; the search starts then, behind a two-flop synchroniser |
 | TRIM_OVR, TRIM_IN[5:0] | in | with TRIM_OVR high the search is skipped, the trim is TRIM_IN and DONE is high; when TRIM_OVR falls, DONE clears and a full search runs |
 | DONE, SAT | out | DONE is high once the trim is set, until RSTN falls; SAT is high if either pass ended on code 0 or 63 |
@@ -176,17 +178,21 @@ attempts, doc/design-notes.md, Gain across the input CM window), and every step 
 at the three corners, the largest step being 0.528 %, 0.512 % and 0.527 % of G at tt, ss_cold and ff_hot against
 the architecture's 0.55 % (bench amp_gain, row trim_monotonic).
 
-The filter's runs simulate Magic's extraction (capacitance only) with the parallel fingers of each device merged
-into one device, and the dummies whose terminals are all on one net left out (580 fingers into 58 devices; `make
-extracted`). Merging keeps Magic's wiring capacitance and each device's total W, L and junction areas, but not its
-gate capacitance: the kit's MOS model gives a merged device (`ng` fingers, `pre_layout=0`) less gate capacitance
-than the same fingers as extracted (106.5 against 125.2 fF for the input pair's ten 5.2/0.3 um fingers at tt), so
-the merged netlist has less gate capacitance than the extraction and reads the cutoff high. The kit draws the threshold and mobility mismatch with a spread that falls with a
-device's total area, so a merged bit draws the spread of its units' sum; its dW and dL draws are per instance, so a
-merged bit takes one draw for all its units where separate units would average theirs: for bit 5, 0.07 % of current
-from dL in place of 0.01 % and 0.004 % from dW in place of 0.02 %, beside about 0.2 % from the threshold.
-signoff compares this netlist with the schematic before each run: a copy with one unit's gate moved from VBN to VBP
-was refused ("not an extraction of this cell").
+The filter's runs simulate Magic's extraction (capacitance only) with the parallel fingers of each device joined
+into one instance with the multiplier m (one finger's W and L, the fingers' junction areas and perimeters as their
+mean), and the dummies whose terminals are all on one net left out: 580 fingers into 58 instances (`make extracted`,
+layout/merge_parallel.py). The kit's MOS model multiplies every current, charge and junction of an instance by m, so
+it evaluates the joined netlist as the fingers side by side; row amp_netlist_cin holds it to Magic's extraction as
+written (bench amp_netlist: the model's amplifier block run on both at code 32), and the input capacitance reads
+117.98, 115.04 and 122.00 fF a side on both at tt, ss_cold and ff_hot, the output capacitance and resistance the
+same to the digits printed (the run of Results, on a copy of the tree of commit 23ed47c). Under mismatch the kit
+draws the threshold and mobility spread by 1/sqrt(m W L), the fingers' sum, as fingers apart average theirs; its dW
+and dL draws are one for the instance and act on every finger, so a joined bit's W and L spread is that of one unit
+where fingers apart would average theirs: for bit 5 (32 units of 3.2/3 um), 0.125 % of current from dW in place of
+0.022 % and 0.067 % from dL in place of 0.012 %, beside 0.22 mV of threshold. The mismatch samples therefore spread
+a little wider than the extraction's would. signoff compares this netlist with the schematic before each run: copies
+of it with the gate of bit 4's P units moved from VBN to VBP, or with their m one short (15 in place of 16), were
+refused ("not an extraction of this cell"; `signoff sim signoff/sieve.toml amp_netlist --corner tt` on each copy).
 
 ## Model
 
@@ -200,7 +206,7 @@ the response bench's sequence: reset, calibration, and a pulse 50 periods after 
 
 The bench `model` (model/model_bench.py, a command bench of signoff/sieve.toml; `make model CORNER=...`) makes the
 model's parameters at each corner from block runs through the corner's header and netlist, never from a table: the
-ladder (model/ladder_block.sp) for k and Vcal; the drawn amplifier with its trim, extracted and merged as every
+ladder (model/ladder_block.sp) for k and Vcal; the drawn amplifier with its trim, extracted and joined as every
 filter run takes it, with its bias (model/amp_block.sp) for G, the chord gain and the offset at every code and its
 input and output capacitance and output resistance; one half of the network (model/net_block.sp) for the
 capacitance at each node, beside lone copies of its six MIM capacitors. It runs the model, measures its cutoff with
@@ -208,29 +214,28 @@ the response bench's own code (measure/response.py), then runs the transistor fi
 model's code (benches/model_check.sp, as long as the untrimmed bench) and prints the difference. The latch's offset is
 0 V in these nominal runs, since its halves are alike; the model takes it as a parameter for the long records.
 
-| Bench model, nominal (signoff sim on the tree of commit 2624178) | tt | ss_cold | ff_hot |
+| Bench model, nominal (the run of Results: make test on a copy of the tree of commit 23ed47c) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | G at codes 0, 32 and 63 (amplifier block run) | 0.8793, 0.9721, 1.0997 | 0.8922, 0.9837, 1.1083 | 0.8666, 0.9578, 1.0839 |
 | k; Vcal against the reference (ladder block run) | 0.96970; 0.9859 | 0.96970; 0.9827 | 0.96970; 0.9859 |
-| C1, C4, C6 (lone MIMs), fF | 310.3, 849.9, 2505.9 | 341.0, 934.3, 2755.2 | 279.6, 765.4, 2256.5 |
+| C1, C4, C6 (lone MIMs), fF | 310.3, 825.1, 2505.9 | 341.0, 907.0, 2755.2 | 279.6, 743.1, 2256.5 |
 | the rest at nodes 1, 2, 4 and the output (network block run), fF | 30.6, 51.6, 42.8, 51.0 | 31.8, 54.9, 45.1, 56.1 | 29.5, 48.4, 40.4, 45.9 |
-| the amplifier's input and output capacitance (fF), output resistance | 93.3, 176.2, 720 Ohm | 90.5, 174.0, 759 Ohm | 97.3, 176.7, 661 Ohm |
-| the model's code and calibrated cutoff (MHz) | 32, 0.99648 | 29, 1.00557 | 36, 0.98614 |
-| the transistor filter at that code (MHz) | 0.99987 | 1.00945 | 0.99112 |
-| model against transistors (row model_agreement: at most 3 %, aim 1 %) | -0.34 % | -0.38 % | -0.50 % |
+| the amplifier's input and output capacitance (fF), output resistance | 118.0, 202.4, 720 Ohm | 115.0, 199.8, 759 Ohm | 122.0, 203.3, 661 Ohm |
+| the model's code and calibrated cutoff (MHz) | 32, 0.99659 | 29, 1.00748 | 36, 0.98420 |
+| the transistor filter at that code (MHz) | 0.99990 | 1.01133 | 0.98905 |
+| model against transistors (row model_agreement: at most 3 %, aim 1 %) | -0.33 % | -0.38 % | -0.49 % |
 
 The model finds the codes that the transistor filter's own search finds (32, 29 and 36; Results). It leaves out the
 switches' charge injection and clock feedthrough, the amplifier's curvature beyond its chord gain at +-Vcal, and the
 difference between the halves; its passband is G's (-0.25, -0.22 and -0.27 dB at 50 kHz), where the transistors read
--0.09, -0.34 and -0.09 dB at the same codes, both from a 400 mV differential one-period pulse (twice the full
-scale's 200 mV peak). The switches' charge that follows the signal is the likely cause of
-both that and the model's cutoff lying 0.3 % to 0.5 % low; it was not taken apart (doc/design-notes.md, Model). The project row model_cutoff
+-0.09, -0.33 and -0.08 dB at the same codes, both from a 400 mV differential one-period pulse (twice the full
+scale's 200 mV peak). The switches' charge that follows the signal is the likely cause of both that and the model's
+cutoff lying 0.3 % to 0.5 % low; it was not taken apart (doc/design-notes.md, Model). The project row model_cutoff
 holds the model's own calibrated cutoff, its transistor run skipped, within the stretch row's 2 % at every corner
-(0.98614 to 1.00557 MHz); the planted fault ladder_k_taps (tests/cases/fault_ladder_k_taps.patch: the ladder's k taps
-two units in from each end, k 62/66 in place of 64/66) moves it to 0.95983 to 0.98319 MHz, and the row fails. The
-planted fault c6_to_vss (C6 on VSS in the network) reaches the model through the network's block run: 0.4508 to
-0.4516 MHz at the three corners, where the transistor filter reads 0.4545 MHz at tt, so the model follows even that
-broken network within 0.7 %, and the same row catches it in about 10 s a corner.
+(0.98420 to 1.00748 MHz); the planted fault ladder_k_taps (tests/cases/fault_ladder_k_taps.patch: the ladder's k taps
+two units in from each end, k 62/66 in place of 64/66) moves it to 0.95796 to 0.98505 MHz, and the row fails. The
+planted fault c6_to_vss (C6 on VSS in the network) reaches the model through the network's block run: 0.4503 to
+0.4520 MHz at the three corners, and the same row catches it in about 10 s a corner.
 
 ## Calibration logic
 
@@ -309,13 +314,13 @@ the morning's unit), stands in signoff/pending (ci_cpu).
 | `rtl/` | sieve_cal.sv, the calibration search |
 | `flow/` | `flow.py`, the bench flow (the kit's OpenROAD flow on rtl/sieve_cal.sv, then the kit's DRC deck), with its `config.mk`, the constraints `sieve_cal.sdc`, and the routing tracks and global-routing capacity (`make_tracks.tcl`, `fastroute.tcl`) |
 | `benches/` | ngspice decks: the filter benches behind the rows, one bench for each block, and model_check.sp, the transistor run of the bench `model` |
-| `measure/` | Python scripts that turn the benches' records into figures |
+| `measure/` | Python scripts that turn the benches' records into figures, and `amp_netlist.py`, the bench amp_netlist (the amplifier on the filter's netlist against Magic's extraction as written) |
 | `model/` | The real-number model: `sieve_model.sv` (the network's charge equations with rtl/sieve_cal.sv), `sieve_model_tb.sv` (its calibration and pulse), the block decks `ladder_block.sp`, `amp_block.sp` and `net_block.sp`, `model_bench.py`, the bench `model` (block runs, parameters, the model, the transistor filter at its code), and `records.py`, the records too long for CI |
-| `tests/` | pytest tests of the measurement scripts, of the model and its bench (tests/test_model.py: the model against the network's charge equations solved apart, its search, a garbled input) and of layout/merge_parallel.py, of flow/flow.py's readers (tests/test_flow.py), a test that each planted patch says it is a test bug and still applies, the logic testbench (tests/rtl/sieve_cal_tb.sv, around the RTL and around the model), and test inputs in `tests/cases/` (the four planted faults and three planted bench bugs, as patches, and a DRC report for the flow's reader) |
+| `tests/` | pytest tests of the measurement scripts, of the model and its bench (tests/test_model.py: the model against the network's charge equations solved apart, its search, a garbled input) of layout/merge_parallel.py and of the bench amp_netlist (tests/test_amp_netlist.py), of flow/flow.py's readers (tests/test_flow.py), a test that each planted patch says it is a test bug and still applies, the logic testbench (tests/rtl/sieve_cal_tb.sv, around the RTL and around the model), and test inputs in `tests/cases/` (the four planted faults and three planted bench bugs, as patches, and a DRC report for the flow's reader) |
 | `signoff/` | `sieve.toml` (the filter: benches, cells, its two planted circuit faults and its planted logic fault), `amp.toml` (the drawn amplifier: layout, schematic, its bench and row, its planted layout fault), `sieve.limits.toml` and `amp.limits.toml` (the specification's limits, locked copies) and `pending` (every open item) |
-| `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `trim_map.py` and its output `trim_map.tcl`, the trim array's map; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which merges the extraction's parallel fingers for simulation; `layout_png.py`, the layout's picture |
+| `layout/` | `sieve_amp_trim.tcl`, the Magic script that draws the amplifier with its trim; `trim_map.py` and its output `trim_map.tcl`, the trim array's map; `extblock.py`, which adds the kit's EXTBlock over the rppd bars in the GDS; `merge_parallel.py`, which joins the extraction's parallel fingers into instances with the multiplier m for simulation; `layout_png.py`, the layout's picture |
 | `crossings/` | `crossings.toml`, the crossings of the specification's ranges for `make crossings`, kept out of `signoff/` so that CI does not run it |
-| `doc/` | `datasheet.md` (the user's guide and every figure with its run), `plots.py` and its curves in `plots/`, `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R27, each with its fix, the run that closes it and its state) |
+| `doc/` | `datasheet.md` (the user's guide and every figure with its run), `plots.py` and its curves in `plots/`, `design-notes.md` (each failure met: symptom, cause, fix; the crossing and trim-range runs) and `design_review.rst` (the review's findings R1 to R28, each with its fix, the run that closes it and its state) |
 
 ## Status
 
@@ -324,7 +329,7 @@ and agrees with the transistor filter on the calibrated cutoff within 0.5 % at t
 model_agreement, limit 3 %); the calibration logic's testbench runs around the model as well as the RTL, and the
 logic goes through the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners
 (Calibration logic); the planted faults ladder_k_taps, c6_to_vss and pass_b_not_inverted are caught by rows
-model_cutoff (the first two) and logic_bench. Every part of the specification is built. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 95 to 99 dB in the nominal
+model_cutoff (the first two) and logic_bench. Every part of the specification is built. Release 2, part 4 mirrored the drawn amplifier's halves (supply rejection 94.8 to 98.7 dB in the nominal
 runs), made the level shifters four fingers, and added the SAT row; release 2, part 3 brought the whole-filter runs to
 reltol 4e-4 and mended the benches (review cases R21, R24, R25, R27). Release 2, part 2 drew the amplifier with its
 trim DAC in Magic, clean in the kit's DRC and in LVS; every whole-filter run simulates it extracted, at the three

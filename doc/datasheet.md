@@ -6,20 +6,20 @@ gain calibration that runs at start-up. One 1.2 V rail, shared with the modem's 
 
 Sources of the figures. *Transistors*: the whole filter in ngspice at the corner's process, supply and
 temperature, every leaf a kit-device schematic except the amplifier with its trim DAC, which is its Magic layout
-extracted (capacitance only); the calibration logic in Icarus beside it. *Model*: the real-number SystemVerilog model
+extracted (capacitance only, each device's fingers joined by the multiplier m, which the kit's model evaluates as the
+fingers apart: README, Drawn amplifier); the calibration logic in Icarus beside it. *Model*: the real-number SystemVerilog model
 (model/sieve_model.sv), its parameters from block runs at the same corner (README, Model). *Flow*: the kit's
 OpenROAD flow on the calibration logic. Runs named here:
 
-- **CI 8c5125e**: the clean-clone CI run of commit 8c5125e (doc/design-notes.md, CI cost in R): every row at every
-  corner, five mismatch samples a corner where the row asks. The CI runs of commits 0f7a42a and 477a0c2 (README, Run
-  times) read every figure of it again, the same to the last digit printed.
-- **THD corners**: `signoff sim signoff/sieve.toml thd --corner ss_cold,ff_hot --samples 0` on the tree of commit
-  fa96bfe (the circuits of 8c5125e).
-- **Model records**: `make model-drift`, `make model-thd` and `make model-draws` on the tree of commit 4dab038 (the
-  model and circuits of 8c5125e; the draws take the latch's offsets of `make amp-mismatch` on the tree of commit
-  eab6e4c, the same latch).
-- **Power tt**: `signoff sim signoff/sieve.toml clk_phases latch_decide amp_gain ref_ladder --corner tt --samples 0` on
-  the tree of commit fa96bfe.
+- **Test 23ed47c**: `make test` (`signoff run` on signoff/amp.toml and signoff/sieve.toml) on a copy of the tree of
+  commit 23ed47c: every row at every corner, five mismatch samples a corner where the row asks (README, Results).
+- **THD corners**: `signoff sim signoff/sieve.toml thd --corner ss_cold,ff_hot --samples 0` on a copy of the tree of
+  commit 23ed47c.
+- **Model records**: `make model-drift`, `make model-thd` and `make model-draws` on a copy of the tree of commit
+  23ed47c (the draws take the amplifier's samples and the latch's offsets of `make amp-mismatch` on the same copy).
+- **Power tt**: `signoff sim signoff/sieve.toml clk_phases latch_decide ref_ladder --corner tt --samples 0` on the
+  tree of commit fa96bfe (blocks that the amplifier's netlist does not reach), and `signoff sim signoff/sieve.toml
+  amp_gain --corner tt,ss_cold,ff_hot --samples 0` on a copy of the tree of commit 23ed47c.
 
 ## Block diagram
 
@@ -54,9 +54,9 @@ the cutoff follows G almost one for one; the calibration trims G against a ladde
 | TRIM[5:0] | out | the trim code in use; 32 in reset |
 
 The search sets G at the reference's CM. A signal CM above the reference's raises fc by 0.24 % per 10 mV at ss_cold
-and 0.15 % per 10 mV at ff_hot (`make cm-apart`, four transistor runs, doc/design-notes.md, Signal and reference CM
-apart): at the window's opposite ends, 60 mV apart, fc moves by up to 2.3 %. Keep the two CMs together where the
-2 % matters. The amplifier's gain itself moves by up to 2.5 % across the input CM window at code 63 at ss_cold
+and 0.14 % per 10 mV at ff_hot (`make cm-apart` on a copy of the tree of commit 23ed47c, four transistor runs,
+doc/design-notes.md, Signal and reference CM apart): at the window's opposite ends, the signal 60 mV above the
+reference, fc reads 1.0273 MHz at ss_cold, 2.7 % high. Keep the two CMs together where the 2 % matters. The amplifier's gain itself moves by up to 2.5 % across the input CM window at code 63 at ss_cold
 (bench amp_cm; signoff/pending, gain_cm_window).
 
 ## How to calibrate
@@ -73,42 +73,43 @@ apart): at the window's opposite ends, 60 mV apart, fc moves by up to 2.3 %. Kee
    Pulling RSTN low at any time returns the reset state at once.
 
 After a calibration the trim holds. The cutoff then drifts with supply and temperature (model records, below): by up
-to 1.6 % at tt and 2.7 % at the far corner of the supply and temperature ranges from where the part was calibrated.
+to 1.6 % at tt and 2.8 % at the far corner of the supply and temperature ranges from where the part was calibrated.
 Calibrate again (RSTN low, then high) after a change of supply or temperature that matters at the 2 % level.
 
 ## Performance
 
 Nominal (no mismatch) figures at each corner; the mismatch samples' range where the row asks (five a corner). All
-rows of the specification are met (CI 8c5125e).
+rows of the specification are met (Test 23ed47c).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, 5 samples a corner | Source, run |
 |---|---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 0.95 to 1.05 (stretch 0.98 to 1.02) | 0.99998 | 1.0096 | 0.99125 | 0.9873 to 1.0102 | transistors, CI 8c5125e |
-| Cutoff before calibration, trim at code 32 (error, %) | reported | -0.01 | +1.83 | -2.07 | | transistors, CI 8c5125e |
-| Passband gain at 50 kHz (dB), from a 400 mV differential one-period pulse (twice the full scale's 200 mV peak) | -0.5 to 0.5 | -0.094 | -0.337 | -0.086 | -0.372 to -0.068 | transistors, CI 8c5125e |
-| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.96 | 28.96 | 28.94 to 28.98 | transistors, CI 8c5125e |
-| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 96.2 | 99.1 | 95.0 | 61.2 to 84.1 | transistors, CI 8c5125e |
-| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 at tt | -79.38 | -54.85 | -68.97 | | transistors: CI 8c5125e (tt), THD corners |
-| Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 | transistors, CI 8c5125e |
-| Supply current while filtering (mA; logic excluded) | at most 0.83 at tt | 0.599 | 0.454 | 0.755 | 0.596 to 0.606 (tt) | transistors, CI 8c5125e |
-| Step overshoot (%) | at most 20 | 2.26 | 2.42 | 2.07 | 2.00 to 2.43 | transistors, CI 8c5125e |
-| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.129 | 0.112, 0.149 | 0.079, 0.113 | | transistors (bias and amplifier), CI 8c5125e |
-| In-band output noise, an estimate (uVrms) | stretch 150 | 61.9 | | | | .noise and kT/C, CI 8c5125e |
-| Cutoff after a search with VDD 1 % low (MHz) | 0.95 to 1.05 | 0.9970 | | 0.9883 | | transistors, CI 8c5125e |
-| SAT after calibration | 0 | 0 | 0 | 0 | 0 in all 15 | transistors, CI 8c5125e |
-| Model against transistors, calibrated cutoff (%) | at most 3 | 0.34 | 0.38 | 0.50 | | model and transistors, CI 8c5125e |
-| Model's calibrated cutoff (MHz) | 0.98 to 1.02 (the project's row) | 0.99648 | 1.00557 | 0.98614 | | model, CI 8c5125e |
-| Calibration logic: failed checks around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | | Icarus, CI 8c5125e |
-| Calibration logic: routing, DRC and antenna violations; worst setup and hold slack over slow and fast, 5 % derates | 0; at least 0 | 0; 7.416 ns, 0.118 ns | | | | flow, CI 8c5125e |
+| Cutoff after calibration (MHz) | 0.95 to 1.05 (stretch 0.98 to 1.02) | 1.0000 | 1.0114 | 0.9892 | 0.9853 to 1.0119 | transistors, Test 23ed47c |
+| Cutoff before calibration, trim at code 32 (error, %) | reported | -0.01 | +2.01 | -2.27 | | transistors, Test 23ed47c |
+| Passband gain at 50 kHz (dB), from a 400 mV differential one-period pulse (twice the full scale's 200 mV peak) | -0.5 to 0.5 | -0.093 | -0.334 | -0.086 | -0.372 to -0.066 | transistors, Test 23ed47c |
+| Attenuation at 6 MHz (dB) | at least 26 | 28.98 | 28.94 | 28.97 | 28.93 to 28.98 | transistors, Test 23ed47c |
+| Supply rejection, 10 mV at 2 MHz (dB) | at least 35 | 95.9 | 98.7 | 94.8 | 60.9 to 79.3 | transistors, Test 23ed47c |
+| THD, 400 mVpp differential at 200 kHz (dB) | at most -50 at tt | -78.64 | -54.77 | -69.06 | | transistors: Test 23ed47c (tt), THD corners |
+| Calibration time (cycles) | at most 200 | 122 | 122 | 122 | 122 | transistors, Test 23ed47c |
+| Supply current while filtering (mA; logic excluded) | at most 0.83 at tt | 0.599 | 0.454 | 0.755 | 0.596 to 0.606 (tt) | transistors, Test 23ed47c |
+| Step overshoot (%) | at most 20 | 2.26 | 2.44 | 2.06 | 1.99 to 2.44 | transistors, Test 23ed47c |
+| Bias start-up to 2 % (us), at -40 C and 85 C | at most 5 | 0.094, 0.130 | 0.114, 0.150 | 0.078, 0.113 | | transistors (bias and amplifier), Test 23ed47c |
+| In-band output noise, an estimate (uVrms) | stretch 150 | 61.6 | | | | .noise and kT/C, Test 23ed47c |
+| Cutoff after a search with VDD 1 % low (MHz) | 0.95 to 1.05 | 0.9971 | | 0.9862 | | transistors, Test 23ed47c |
+| SAT after calibration | 0 | 0 | 0 | 0 | 0 in all 15 | transistors, Test 23ed47c |
+| The amplifier's input capacitance, the filter's netlist against Magic's extraction as written (%) | at most 1 (the project's row) | 0.00 | 0.00 | 0.00 | | amplifier block runs, Test 23ed47c |
+| Model against transistors, calibrated cutoff (%) | at most 3 | 0.33 | 0.38 | 0.49 | | model and transistors, Test 23ed47c |
+| Model's calibrated cutoff (MHz) | 0.98 to 1.02 (the project's row) | 0.99659 | 1.00748 | 0.98420 | | model, Test 23ed47c |
+| Calibration logic: failed checks around the model; unknown outputs after reset | 0; 0 | 0; 0 | | | | Icarus, Test 23ed47c |
+| Calibration logic: routing, DRC and antenna violations; worst setup and hold slack over slow and fast, 5 % derates | 0; at least 0 | 0; 7.416 ns, 0.118 ns | | | | flow, Test 23ed47c |
 
 The trim codes found were 32, 29 and 36 in the nominal runs, 28 to 37 over the samples. The uncalibrated cutoff
-spreads by 3.9 % over the corners at code 32; the calibration brings the nominal runs within 1.0 % and every
-mismatch sample within 1.3 %.
+spreads by 4.3 % over the corners at code 32 (0.9773 to 1.0201 MHz); the calibration brings the nominal runs within
+1.2 % and every mismatch sample within 1.5 %, so all 18 calibrated runs of Test 23ed47c lie within 2 %.
 
 ### Distortion
 
-THD of the transistor filter at 400 mVpp differential, 200 kHz (bench thd): -79.4 dB at tt, -54.8 dB at ss_cold and
--69.0 dB at ff_hot. The specification holds -50 dB at tt only; at ss_cold (1.14 V, -40 C) the margin is 4.8 dB. The
+THD of the transistor filter at 400 mVpp differential, 200 kHz (bench thd): -78.6 dB at tt, -54.8 dB at ss_cold and
+-69.1 dB at ff_hot. The specification holds -50 dB at tt only; at ss_cold (1.14 V, -40 C) the margin is 4.8 dB. The
 amplifier's own curve sets it: the model, which holds that curve alone, reads -56.4 dB there (below), and at tt the
 curve bends beyond +-0.25 V of differential input, where the output's headroom ends.
 
@@ -121,25 +122,25 @@ found, a cubic spline through 81 points, in the model's network):
 | ss_cold | 29 | -96.5 dB | -79.6 dB | -56.4 dB | -39.3 dB | -29.4 dB |
 | ff_hot | 36 | -86.0 dB | -74.4 dB | -65.3 dB | -56.1 dB | -37.1 dB |
 
-At 400 mVpp the model reads 6.4 dB (tt), 1.6 dB (ss_cold) and 3.7 dB (ff_hot) more distortion than the transistors:
-it has the amplifier's static curve alone, with none of the switches' or the capacitors' own curvature and none of
-the amplifier's settling, so read its column as the trend with amplitude, pessimistic by up to 6 dB. Above full scale
+At 400 mVpp the model reads 5.6 dB (tt) and 3.8 dB (ff_hot) more distortion than the transistors and 1.6 dB less at
+ss_cold: it has the amplifier's static curve alone, with none of the switches' or the capacitors' own curvature and
+none of the amplifier's settling, so read its column as the trend with amplitude, within 6 dB of the transistors. Above full scale
 the output's headroom ends: keep the signal at or below 400 mVpp at the cold, low-supply end.
 
 ### Calibration under mismatch
 
-The transistor runs with five mismatch samples a corner (CI 8c5125e): calibrated cutoff 0.9952 to 0.9993 MHz (tt),
-1.0064 to 1.0102 (ss_cold), 0.9873 to 0.9911 (ff_hot); SAT low in all. On the model, 1,000 draws a corner of the
+The transistor runs with five mismatch samples a corner (Test 23ed47c): calibrated cutoff 0.9953 to 0.9992 MHz (tt),
+1.0083 to 1.0119 (ss_cold), 0.9853 to 0.9893 (ff_hot); SAT low in all. On the model, 1,000 draws a corner of the
 amplifier's gain, chord gain and offset at every code (from 30 mismatch samples of its block runs) and of the latch's
 offset (from 10 samples of latch_decide), model records:
 
 | Corner | code: mean, sigma, least to most | calibrated cutoff (MHz): mean, sigma, least to most | outside 2 % | SAT |
 |---|---|---|---|---|
-| ss_cold | 29.00, 1.20, 25 to 33 | 1.00403, 0.00118, 0.99909 to 1.00751 | 0.0 % | 0 of 1000 |
-| ff_hot | 35.91, 0.92, 33 to 39 | 0.98443, 0.00134, 0.97801 to 0.98738 | 0.7 % | 0 of 1000 |
+| ss_cold | 28.98, 1.20, 25 to 33 | 1.00592, 0.00120, 1.00248 to 1.00962 | 0.0 % | 0 of 1000 |
+| ff_hot | 35.90, 0.92, 33 to 39 | 0.98249, 0.00132, 0.97604 to 0.98541 | 3.9 % | 0 of 1000 |
 
 The model's cutoff lies 0.3 % to 0.5 % below the transistors' (row model_agreement), so its ff_hot draws that fall
-under 0.98 MHz are about 0.5 % lower than the filter would read. The capacitors' mismatch is not drawn here; the
+under 0.98 MHz (3.9 %, down to 0.97604 MHz) are about 0.5 % lower than the filter would read. The capacitors' mismatch is not drawn here; the
 transistor samples hold it. The trim range's margin for each pass at 4 sigma of the offsets is short by 1.3 % at
 code 0 at ss_cold (signoff/pending, trim_range): no draw of the 1,000 reached it.
 
@@ -151,16 +152,16 @@ calibrated cutoff):
 
 | Calibrated at | code | 1.14 V, -40 C | 1.14 V, 85 C | 1.2 V, 27 C | 1.26 V, -40 C | 1.26 V, 85 C | largest |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 32 | +1.07 % | +0.04 % | 0.00 % | -0.88 % | -1.63 % | 1.63 % |
-| ss_cold, 1.14 V, -40 C | 29 | 0.00 % | -1.06 % | -1.11 % | -1.96 % | -2.73 % | 2.73 % |
-| ff_hot, 1.26 V, 85 C | 36 | +2.74 % | +1.75 % | +1.67 % | +0.73 % | 0.00 % | 2.74 % |
+| tt, 1.2 V, 27 C | 32 | +1.08 % | +0.01 % | 0.00 % | -0.84 % | -1.63 % | 1.63 % |
+| ss_cold, 1.14 V, -40 C | 29 | 0.00 % | -1.10 % | -1.12 % | -1.94 % | -2.75 % | 2.75 % |
+| ff_hot, 1.26 V, 85 C | 36 | +2.76 % | +1.73 % | +1.68 % | +0.77 % | 0.00 % | 2.76 % |
 
 The supply moves fc by about -0.9 % per +60 mV and the temperature by about -0.9 % from -40 C to 85 C. (The nine
 points of each corner are in the record; the columns here are five of them.)
 
 ## Power
 
-Supply current while filtering, after calibration (transistors, CI 8c5125e; the calibration logic, in Icarus, draws
+Supply current while filtering, after calibration (transistors, Test 23ed47c; the calibration logic, in Icarus, draws
 nothing there): 0.599 mA at tt, 0.454 mA at ss_cold, 0.755 mA at ff_hot; limit 0.83 mA at tt. By block at tt
 (Power tt):
 
@@ -170,7 +171,7 @@ nothing there): 0.599 mA at tt, 0.454 mA at ss_cold, 0.755 mA at ff_hot; limit 0
 | bias | 36.7 | 40 | amp_gain, operating point (Power tt) |
 | latch, idle once DONE is high (CAL low) | 3.8 | 20, with the bridge cells | latch_decide (Power tt) |
 | clock generator driving the switches, the logic's interface cells, the rest | 23.0 | 60 | the filter's 598.7 uA less the three above |
-| whole filter while filtering | 598.7 | 640 (row: 830) | response (CI 8c5125e) |
+| whole filter while filtering | 598.7 | 640 (row: 830) | response (Test 23ed47c) |
 
 During calibration the latch draws 28.9 uA (latch_decide, strobed every ninth cycle) in place of 3.8 uA. The clock
 generator alone draws 49.1 uA in its bench (clk_phases, Power tt), where each phase line carries 200 fF; in the
@@ -179,16 +180,16 @@ filter the lines carry the switches' gates and about 30 fF of wire. The amplifie
 
 ## Noise
 
-In-band output noise 61.9 uVrms at tt (bench noise): the amplifier's output noise density from ngspice's .noise at
-its operating point, integrated and folded into 0 to 1 MHz as white noise sampled at 40 MHz (43.1 uVrms), with the
-kT/C of the four switch openings of each period (44.4 uVrms). It is an estimate: ngspice has no periodic noise
+In-band output noise 61.6 uVrms at tt (bench noise, Test 23ed47c): the amplifier's output noise density from
+ngspice's .noise at its operating point, integrated and folded into 0 to 1 MHz as white noise sampled at 40 MHz
+(42.6 uVrms), with the kT/C of the four switch openings of each period (44.5 uVrms). It is an estimate: ngspice has no periodic noise
 analysis, so the network's shaping of the switches' noise and the amplifier's noise during each phase's settling are
 not in it, and the latch and the clock generator, idle or switching the switches after calibration, are left out.
 
 ## Layout
 
 The amplifier with its trim DAC is drawn (layout/sieve_amp_trim.tcl, Magic): 127.2 x 114.7 um, 14,586 um2; the
-kit's DRC finds no error and LVS matches (CI 8c5125e, signoff/amp.toml). The largest distance from an N+ area outside
+kit's DRC finds no error and LVS matches (Test 23ed47c, signoff/amp.toml). The largest distance from an N+ area outside
 a well to a substrate tie is 11.66 um (LU.b: 20 um); the least space beside a wide line is 0.220 um, beside a 0.4 um
 VSS rail on Metal1, where 0.22 um is needed. The other blocks are schematics, not yet drawn. The calibration logic
 routes on a 13,173 um2 core (320 cells, flow; the deck's density rules are the chip's and are left to its fill).
@@ -197,7 +198,7 @@ routes on a 13,173 um2 core (320 cells, flow; the deck's density rules are the c
 
 ## Curves
 
-Drawn by doc/plots.py (`make plots`) from CI 8c5125e's records and the model records' draws:
+Drawn by doc/plots.py (`make plots`) from the records of Test 23ed47c and the model records' draws:
 
 ![frequency response](plots/response.png) ![step response](plots/step.png)
 ![calibration](plots/calibration.png) ![THD spectrum](plots/thd_spectrum.png)

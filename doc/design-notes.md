@@ -766,6 +766,22 @@ Under mismatch the joined instance draws the threshold and mobility spread of it
 bit's W and L spread is one unit's, wider than the extraction's by the square root of its units (README, Drawn
 amplifier). The merged netlist had drawn dW on the summed W, narrower than the extraction's.
 
+The records outside CI, run again on copies of the tree of commit 23ed47c:
+- `make amp-mismatch`: margins -1.329 % (code 0, ss_cold) and -0.070 % (code 63, ff_hot), +1.444 % and +0.897 % at
+  the other ends, against -1.322 %, -0.101 %, +1.434 % and +0.881 % on the merged netlist; largest LSB 0.579 %
+  (ss_cold) and 0.559 % (ff_hot), 4 and 2 samples over 0.55 %, means 0.509 % and 0.521 %. The latch's runs read as
+  before (1.489 and 2.550 mV of offset sigma): the latch bench holds no amplifier. The nominal amp_gain runs at the
+  three corners read G, the steps, the currents and the supply figures of README, Results to the digits printed
+  before: they are DC and 1 kHz figures, which the gate capacitance does not reach.
+- `make cm-apart`: ss_cold 0.99833, 1.0114 and 1.0273 MHz (codes 27, 29, 32) with the signal's CM 60 mV under, at
+  and 60 mV over the reference's; ff_hot 0.97917, 0.9892 and 0.99605 MHz (codes 34, 36, 37): 0.24 % and 0.14 % per
+  10 mV, and 2.7 % high at ss_cold with the signal 60 mV over. The passband held (-0.34 to +0.00 dB).
+- THD at ss_cold and ff_hot: -54.77 and -69.06 dB (-54.85 and -68.97 dB before); at tt, in the run of README,
+  Results, -78.64 dB (-79.38 dB before).
+- The model's records: drift after a calibration up to 1.63 %, 2.75 % and 2.76 % (tt, ss_cold, ff_hot); THD against
+  amplitude the same to 0.1 dB; over 1,000 draws at ff_hot the calibrated cutoff spans 0.97604 to 0.98541 MHz and
+  3.9 % of the draws fall under 0.98 MHz (0.7 % before), the model's 0.5 % under the transistors included; SAT never.
+
 ## Signal and reference CM apart (review case R21)
 
 The port table lets INP/INN and VREFP/VREFN each sit anywhere in 0.75 +- 0.03 V; the search sets G at the
