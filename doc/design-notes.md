@@ -781,6 +781,16 @@ The records outside CI, run again on copies of the tree of commit 23ed47c:
 - The model's records: drift after a calibration up to 1.63 %, 2.75 % and 2.76 % (tt, ss_cold, ff_hot); THD against
   amplitude the same to 0.1 dB; over 1,000 draws at ff_hot the calibrated cutoff spans 0.97604 to 0.98541 MHz and
   3.9 % of the draws fall under 0.98 MHz (0.7 % before), the model's 0.5 % under the transistors included; SAT never.
+- The trim range with mismatch at the crossings (`signoff sim crossings/crossings.toml amp_gain --corner
+  ff_hot_low,ss_cold_pbcs,ff_hot_pwcs --samples 30`, the same for latch_decide with `--samples 10`, and
+  `python3 measure/trim_range.py FOLDER --corners ff_hot_low,ss_cold_pbcs,ff_hot_pwcs`): margins +0.510 % and
+  +3.455 % (ff_hot_low), -1.507 % and +3.175 % (ss_cold_pbcs), +1.193 % and -1.351 % (ff_hot_pwcs), against -1.500 %
+  at ss_cold_pbcs and -1.380 % at ff_hot_pwcs before; largest LSB 0.680 %, 0.606 % and 0.529 % (30, 9 and 0 of 30
+  samples over 0.55 %).
+- The filter at the crossings (`signoff sim crossings/crossings.toml response startup --corner
+  ss_cold,ff_hot_low,ss_cold_pbcs,ff_hot_pwcs --samples 0`): codes 29, 31, 27 and 38, fc 1.0114, 0.98678, 0.99929 and
+  1.0017 MHz, passband -0.334 to -0.069 dB, attenuation 28.93 to 29.01 dB, overshoot 2.05 % to 2.44 %, supply
+  rejection 94.1 to 98.7 dB, every row met; the bias within 2 % in 0.085 to 0.150 us.
 
 ## Signal and reference CM apart (review case R21)
 
