@@ -271,39 +271,44 @@ models' `ifnone` edge-sensitive timing paths, so that run is functional, without
 
 CI's CPU (user plus system) is counted in R, the CPU of one fixed run on the same machine the same day:
 `signoff sim signoff/sieve.toml response --corner tt --samples 0` on a clean clone of commit da0ba17 (review case
-R22). The budget is 16 R with release 3. On this machine (8 cores, 2026-12-26) R was 391.3 s early in the day, and
-357.6 s and 375.2 s alone right after each of the two CI runs of the afternoon (doc/design-notes.md, CI cost in R):
-the unit itself moves by about a tenth within a day.
+R22). The budget is 16 R with release 3. On this machine (8 cores, 2026-12-26) R was 391.3 s early in the day,
+357.6 s and 375.2 s alone right after each of the two CI runs of the afternoon, and 493.2 s and 608.5 s alone, one
+after the other, after the CI run of the evening (doc/design-notes.md, CI cost in R): the unit itself moves by a
+fifth or more within a day.
 
-The clean-clone run of `.ci/run` of commit 477a0c2 (the whole of release 3), with an empty HOME, on this machine's 8
-cores (from `time`, 2026-12-26, nothing else running): 19 min 19 s wall, 6,784 CPU-s (user 6,722 s, system 62 s),
-18.1 R by the R of 375.2 s (user 373.1 s, system 2.0 s, 6 min 15 s wall) measured alone right after it, exit status
-0. signoff/amp.toml ended SIGNOFF OPEN (its row across the input CM window, in signoff/pending) and signoff/sieve.toml
-SIGNOFF PASS, its 21 rows met and its three planted faults caught, with the lock not compared in the clone (no
-../shared/lock there); every figure was that of Results, doc/datasheet.md and README, Model and Calibration logic
-(the same as the CI runs of commits 8c5125e and 0f7a42a, to the last digit printed).
+The clean-clone run of `.ci/run` of commit 32fe2b8 (the amplifier's fingers joined by m, C4 re-centred), with an
+empty HOME, on this machine's 8 cores (from `/usr/bin/time`, 2026-12-26, nothing else running): 27 min 38 s wall,
+9,681 CPU-s (user 9,594 s, system 88 s), 19.6 R by the R of 493.2 s (user 490.2 s, system 3.0 s, 8 min 13 s wall)
+measured alone right after it (15.9 R by the 608.5 s measured next), exit status 0. signoff/amp.toml ended SIGNOFF
+OPEN (its row across the input CM window, in signoff/pending) and signoff/sieve.toml SIGNOFF PASS, its spec check's 22 items passed
+and its three planted faults caught, with the lock not compared in the clone (no ../shared/lock there); every figure
+was that of Results, doc/datasheet.md and README, Model and Calibration logic (the run of Results, to the last digit
+printed). Joining the fingers by m in place of NG costs nothing: the tt response run on the two netlists, side by
+side on copies of the tree of commit 32fe2b8, took 328.6 and 336.3 CPU-s. Every run in this CI run took 25 % to 40 %
+more CPU than in the run of commit 477a0c2 with the same decks, as R did.
 
 CPU by bench (each run's deck and log time stamps, or a command's first and last files; each ngspice run is one
-thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time; R = 375.2 s):
+thread and at most eight ran at a time on the eight cores, so a run's wall time is its CPU time; R = 493.2 s):
 
 | Bench | Runs | CPU a run | CPU | R |
 |---|---|---|---|---|
-| response: three corners, nominal and five mismatch samples each | 18 | 242 to 295 s | 4,650 s | 12.4 |
-| thd (tt; reltol 1e-4) | 1 | 547 s | 547 s | 1.5 |
-| slow_ramp (tt, ff_hot) | 2 | 225 to 228 s | 453 s | 1.2 |
-| untrimmed (three corners) | 3 | 110 to 113 s | 333 s | 0.9 |
-| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on each of the two planted circuit faults | 3 + 3 + 6 | 123 to 125 s; 8 to 15 s | 468 s | 1.2 |
-| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 139 s | 139 s | 0.4 |
-| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 24 to 35 s; 3 to 4 s | 99 s | 0.3 |
-| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 95 s | 0.3 |
-| Total | | | 6,784 s | 18.1 |
+| response: three corners, nominal and five mismatch samples each | 18 | 345 to 439 s | 6,888 s | 14.0 |
+| thd (tt; reltol 1e-4) | 1 | 754 s | 754 s | 1.5 |
+| slow_ramp (tt, ff_hot) | 2 | 295 to 301 s | 596 s | 1.2 |
+| untrimmed (three corners) | 3 | 137 to 151 s | 435 s | 0.9 |
+| model: block runs, the model and the transistor run at three corners; the model alone at three corners for model_cutoff, and again on each of the two planted circuit faults | 3 + 3 + 6 | 152 to 164 s; 11 to 17 s | 645 s | 1.3 |
+| flow: OpenROAD and the kit's DRC deck on the calibration logic | 1 | 160 s | 160 s | 0.3 |
+| amp_gain, the gains alone, for trim_monotonic (three corners); amp_cm | 3 + 3 | 39 to 51 s; 4 to 8 s | 156 s | 0.3 |
+| amp_netlist (three corners) | 3 | 4 to 6 s | 15 s | 0.03 |
+| the rest: build, tests, logic (twice, with its fault), startup, noise, signoff/amp.toml's DRC, LVS and fault, signoff's own work | | | 32 s | 0.1 |
+| Total | | | 9,681 s | 19.6 |
 
 The whole-filter decks run at reltol 4e-4 (1e-4 before): the same codes as 1e-4 but one (ff_hot sample 3, 36 to
 35) and fc within 0.05 % at the same code; the THD deck keeps 1e-4, since at 80 dB down its figure follows the step
 control. doc/design-notes.md, CI cost in R, has the runs that chose it, what else was tried, and the earlier runs.
 
-Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 18.1 R against 16 R (16.7 R by
-the morning's unit), stands in signoff/pending (ci_cpu).
+Release 3 is in CI whole (its records run outside CI, on the model). The CPU total, 19.6 R against 16 R (15.9 R by
+the second R measured after it), stands in signoff/pending (ci_cpu).
 
 ## Files
 

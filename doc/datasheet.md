@@ -209,4 +209,5 @@ Drawn by doc/plots.py (`make plots`) from the records of Test 23ed47c and the mo
 Listed in signoff/pending with their figures: the amplifier's gain across the input CM window (2.5 % against 1 % at
 code 63 at ss_cold), the trim range's 4-sigma margin for each pass (short by 1.3 % at code 0 at ss_cold and by 1.5 %
 at the slow-cold crossing), the trim's largest step with mismatch (up to 0.68 % of G against 0.55 % at one crossing),
-two budgets at the fast, low-supply, hot crossing, and CI's CPU total (about 18 R against 16 R).
+two budgets at the fast, low-supply, hot crossing, the amplifier's current against its architecture budget (535 against
+520 uA), and CI's CPU total (19.6 R against 16 R, 15.9 R by a second R measured after it).

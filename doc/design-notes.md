@@ -1017,6 +1017,13 @@ each other, CPU from `rusage` and `time`):
 - The clean-clone CI run of commit 3325816 (the model's two node-meeting blocks made one task; figures unchanged),
   the same afternoon, took 19 min 30 s and 6,630 CPU-s (user 6,569 s, system 61 s), exit status 0, with every figure
   of 477a0c2's; no R was measured beside it (by 477a0c2's 375.2 s, 17.7 R).
+- The clean-clone CI run of commit 32fe2b8 (the amplifier's fingers joined by m, C4 re-centred: review case R28),
+  the same day, took 27 min 38 s and 9,681 CPU-s (user 9,594 s, system 88 s), exit status 0: response 345 to 439 s a
+  run (6,888 s for 18), THD 754 s, slow_ramp 596 s, untrimmed 435 s, the model's runs 645 s. R, measured alone right
+  after it, was 493.2 s (user 490.2 s, system 3.0 s), and 608.5 s measured alone once more after that: 19.6 R, or
+  15.9 R by the second. Every run took 25 % to 40 % more CPU than in the run of 477a0c2 with the same decks; the tt
+  response run on the joined and on the NG-merged netlist, side by side on copies of the tree of 32fe2b8, took 328.6
+  and 336.3 CPU-s (1.0000 and 1.0187 MHz), so the join costs nothing and the rest is the machine.
 - Where the rest would have to come from: the 18 response runs are 13.1 R of the 17.5 in that run (12.8 of 17.1 in the next). In each, the search (0.7 to 3.75 us
   at xtrtol 1) takes a little over half the CPU (140 of 267 s at 5e-4). At 5e-4 a clock period has 119 time points
   in the search and 87 after DONE, of which about 100 and 69 lie within 2 ns of the four clock edges; the rest are
