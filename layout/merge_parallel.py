@@ -7,10 +7,9 @@ which makes the filter's runs several times longer. MOS lines with the same mode
 W, L and NG those of one finger; its AD, AS, PD and PS are the fingers' mean (the drain and source areas of the
 fingers summed, then divided by m), so that the junctions add up to the fingers'. The kit's MOS model multiplies
 every current, charge and junction of an instance by m, so the joined instance is the same fingers side by side to
-the model, gate capacitance and all. (Joined as one wide device with NG fingers, as this script did before, it is
-not: the kit's model gives such a device less gate capacitance than the fingers apart, 106.5 against 125.2 fF for
-the input pair's ten 5.2/0.3 um fingers at tt.) The bench amp_netlist holds the result to Magic's extraction as
-written.
+the model, gate capacitance and all. One wide device with NG fingers is not: the kit's model divides its outer
+fringe capacitance by NG, and gives it less gate capacitance than the fingers apart (106.5 against 125.2 fF for the
+input pair's ten 5.2/0.3 um fingers at tt). The bench amp_netlist holds the result to Magic's extraction as written.
 
 Mismatch: the kit draws a device's threshold and mobility mismatch with a spread of 1/sqrt(m*l*w), so a joined
 instance draws the spread of its fingers' sum, as the fingers apart average theirs. Its dW and dL draws (4 nm and
