@@ -26,7 +26,9 @@ two-pass successive-approximation search sets it against a ratio of resistors wh
 
 Every figure below is from one run of `make test` (`signoff run` on signoff/amp.toml and signoff/sieve.toml) on a
 copy of the tree of commit 23ed47c (its report.json and each run's post.log), with the whole-filter runs at reltol
-4e-4 (Run times, below). doc/datasheet.md holds the same figures with THD at all three corners, the model's records,
+4e-4 (Run times, below); that copy still listed row amp_netlist_cin in signoff/pending, so its sieve verdict was
+FAIL on that stale row alone, which 23ed47c removes. The clean-clone CI run of commit 32fe2b8 read every row's
+figure again, to the last digit printed, and ended SIGNOFF PASS. doc/datasheet.md holds the same figures with THD at all three corners, the model's records,
 power by block and the curves. The amplifier with its trim DAC is simulated as drawn: Magic's extraction of
 layout/sieve_amp_trim.tcl (capacitance only), its parallel fingers joined by the multiplier m, which the kit's model
 evaluates as the fingers apart (Drawn amplifier, below). Every other leaf is its schematic (netlisted from xschem,

@@ -13,6 +13,7 @@ OpenROAD flow on the calibration logic. Runs named here:
 
 - **Test 23ed47c**: `make test` (`signoff run` on signoff/amp.toml and signoff/sieve.toml) on a copy of the tree of
   commit 23ed47c: every row at every corner, five mismatch samples a corner where the row asks (README, Results).
+  The clean-clone CI run of commit 32fe2b8 read every row's figure again, to the last digit printed.
 - **THD corners**: `signoff sim signoff/sieve.toml thd --corner ss_cold,ff_hot --samples 0` on a copy of the tree of
   commit 23ed47c.
 - **Model records**: `make model-drift`, `make model-thd` and `make model-draws` on a copy of the tree of commit
